@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {error amplifier: gm1, gm2, their feedforward copies, Cm1 and Cm2} -200 -420 0 0 0.4 0.4 {}
-T {Butterworth sizing at ss_hot and 0.1 mA (150 uA in the pass device), gm from the block runs:
-gm1 = 19 uS, gm2 = 87 uS, gm3 = 2.1 mS, CL = COUT 23.8 pF (slow cmim) + domain 10 pF = 34 pF
-Cm1 = 4 (gm1/gm3) CL = 1.24 pF, drawn 20 x 46 um = 1.38 pF for 55 deg with no load at ff_cold
-Cm2 = 2 (gm2/gm3) CL = 2.81 pF, drawn 40 x 47 um = 2.82 pF, three times the pass gate's 0.9 pF} -200 -360 0 0 0.2 0.2 {}
+T {Butterworth sizing at ss_hot and 0.1 mA (151 uA in the pass device), gm from the block runs:
+gm1 = 25 uS, gm2 = 106 uS, gm3 = 2.14 mS, CL = COUT 23.8 pF (slow cmim) + domain 10 pF = 34 pF
+Cm1 = 4 (gm1/gm3) CL = 1.59 pF, drawn 20 x 53 um
+Cm2 = 2 (gm2/gm3) CL = 3.36 pF, drawn 40 x 56 um, over three times the pass gate's 0.9 pF} -200 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=VBP}
@@ -36,10 +36,10 @@ C {lab_pin.sym} 300 0 0 0 {name=l13 lab=V1}
 C {lab_pin.sym} 500 -20 0 1 {name=l14 lab=PG}
 C {lab_pin.sym} 500 20 0 1 {name=l15 lab=VOUT}
 T {bottom plates on VOUT, the low-impedance side} 0 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cm1 model=cap_cmim w=20e-6 l=46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=Cm1 model=cap_cmim w=20e-6 l=53e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 1 {name=l16 lab=V1}
 C {lab_pin.sym} 0 290 0 1 {name=l17 lab=VOUT}
-C {sg13g2_pr/cap_cmim.sym} 200 260 0 0 {name=Cm2 model=cap_cmim w=40e-6 l=47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 260 0 0 {name=Cm2 model=cap_cmim w=40e-6 l=56e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 230 0 1 {name=l18 lab=PG}
 C {lab_pin.sym} 200 290 0 1 {name=l19 lab=VOUT}
 T {wire loads} 400 160 0 0 0.2 0.2 {}

@@ -1,0 +1,51 @@
+icereg bias start-up from its zero-current state
+.param vdd=1.65
+.param enstart=0 ramp=0
+.options num_threads=1 method=gear reltol=1e-4
+
+* supply and enable
+* EN follows the supply, so it rises with VIN in the ramp case.
+Vsupply supply 0 pwl(0 {vdd*(1-ramp)} 1m {vdd})
+Rsupply supply vin 0.1
+Vshape enshape 0 pwl(0 {enstart} 1u {enstart} 1.01u 1)
+Ben ensource 0 v = v(enshape)*v(supply)
+Ren ensource en 1k
+
+xbias vin 0 en vbp vbn eni enb rdy bias
+
+* next stages: stage-1 tail and stage-2 sink copies, the sink through a probe
+XMtail tail vbp vin vin sg13_hv_pmos w=5u l=2u
+Vtail tail 0 0.6
+XMsink sink vbn 0 0 sg13_hv_nmos w=9u l=2u
+Vsink vin sink 0
+
+* The zero-current state is VBP at VIN and VBN at VSS, held until the run starts.
+.ic v(vbp)={vdd*(1-ramp)} v(vbn)=0 v(xbias.nc)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vin vsink#branch
+
+* EN rising from the EN-low operating point
+tran 5n 10u
+let current = i(vsink)
+wrdata biasup_enable.dat current
+
+* EN high from the zero-current state
+alterparam enstart=1
+reset
+tran 5n 10u
+let current = i(vsink)
+wrdata biasup_held.dat current
+
+* VIN ramp from 0 in 1 ms with EN high
+alterparam ramp=1
+reset
+tran 100n 1.02m 0 100n
+let current = i(vsink)
+wrdata biasup_ramp.dat current
+.endc
+
+.end

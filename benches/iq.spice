@@ -1,0 +1,56 @@
+icereg quiescent current and leakage with enable low
+.param vdd=1.8 iload=0 cdom=10p
+.options num_threads=1 method=gear reltol=1e-4
+
+.include spice/icereg.spice
+
+* supply, reference and enable
+* EN rises at 1 us and falls at 30 us.
+Vsupply supply 0 {vdd}
+Rsupply supply vin 0.1
+Vref refsource 0 0.6
+Rref refsource vref 10k
+Cref vref 0 1p
+Ven ensource 0 pwl(0 0 1u 0 1.01u {vdd} 30u {vdd} 30.01u 0)
+Ren ensource en 1k
+
+xdut vin vout 0 vref en icereg
+
+* load
+* The sink folds back below about 0.1 V, so that it cannot drive an unpowered output negative.
+Bload vout 0 i = {iload}*tanh(v(vout)/50m)
+Cdom vout 0 {cdom}
+
+.control
+set num_threads=1
+save vout vin vsupply#branch vref#branch
+tran 10n 52u 0 10n
+
+* enabled, 25 to 30 us
+meas tran m_vout avg v(vout) from=25u to=30u
+meas tran m_iin avg i(vsupply) from=25u to=30u
+meas tran m_ripple pp v(vout) from=25u to=30u
+
+* disabled, 20 us after EN falls
+meas tran m_iin_off avg i(vsupply) from=50u to=52u
+meas tran m_iref_off avg i(vref) from=50u to=52u
+meas tran m_vout_off avg v(vout) from=50u to=52u
+
+let vout_v = m_vout
+print vout_v
+if abs(m_vout - 1.2) < 0.1
+  let iq_ua = -1e6*m_iin
+  let vout_pp_mv = 1e3*m_ripple
+  print iq_ua vout_pp_mv
+else
+  echo "iq: the output is off its working state, so iq_ua is not printed"
+end
+
+* Leakage is printed as a magnitude, with all its digits.
+let ioff_ua = 1e6*abs(m_iin_off)
+let iref_off_na = 1e9*abs(m_iref_off)
+let vout_off_v = m_vout_off
+print ioff_ua iref_off_na vout_off_v
+.endc
+
+.end

@@ -1,0 +1,48 @@
+icereg load step from 0.2 to 5 mA and back
+.param vdd=1.65 iload=5m cdom=10p
+.options num_threads=1 method=gear reltol=1e-4
+
+.include spice/icereg.spice
+
+* supply, reference and enable
+Vsupply supply 0 {vdd}
+Rsupply supply vin 0.1
+Vref refsource 0 0.6
+Rref refsource vref 10k
+Cref vref 0 1p
+Ven ensource 0 pwl(0 0 1u 0 1.01u {vdd})
+Ren ensource en 1k
+
+xdut vin vout 0 vref en icereg
+
+* load, stepped at 25 us and back at 46 us
+* The sink folds back below about 0.1 V, so that it cannot drive an unpowered output negative.
+Vstep step 0 pwl(0 0.2m 25u 0.2m 26u 5m 46u 5m 47u 0.2m)
+Bload vout 0 i = v(step)*tanh(v(vout)/50m)
+Cdom vout 0 {cdom}
+
+.control
+set num_threads=1
+save vout vin vsupply#branch
+tran 10n 70u 0 10n
+
+* settled state before the step
+meas tran m_settled avg v(vout) from=22u to=25u
+meas tran m_spread pp v(vout) from=22u to=25u
+meas tran m_lowest min v(vout) from=25u to=46u
+meas tran m_highest max v(vout) from=46u to=70u
+meas tran m_iin avg i(vsupply) from=22u to=25u
+let vout_v = m_settled
+let iin_ma = -1e3*m_iin
+print vout_v iin_ma
+
+if abs(m_settled - 1.2) < 0.1 & m_spread < 0.005
+  let undershoot_mv = 1e3*(m_settled - m_lowest)
+  let overshoot_mv = 1e3*(m_highest - m_settled)
+  print undershoot_mv overshoot_mv
+else
+  echo "ldstep: the output has not settled near 1.2 V before the step, so no figure is printed"
+end
+.endc
+
+.end
