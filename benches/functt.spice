@@ -1,7 +1,8 @@
 icereg rejection of a 10 kHz supply ripple while logic on the output switches
 .param vdd=1.65 iload=5m cdom=10p icells=2u
 .options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 chgtol=1e-15
-* The same options as the func bench, for the same flip-flop nodes.
+* As in func, the default tolerances stop the run at a clock edge. trtol=1, which func
+* needs, made this run take over 20 minutes, so it uses a 1e12 ohm shunt on every node.
 
 .include spice/icereg.spice
 .include benches/domain.spice
@@ -22,7 +23,8 @@ xdut vin vout 0 vref en icereg
 Cdom vout 0 {cdom}
 Vcells vout logicsupply 0
 xlogic clockin logicsupply 0 domain
-Bsteady vout 0 i = {iload - icells}*tanh(v(vout)/50m)
+* The sink's parameters stand bare and in parentheses, as in the func bench.
+Bsteady vout 0 i = (iload - icells)*tanh(v(vout)/50m)
 
 * clock, 10 MHz; the DFT window holds exactly 1000 of its periods
 Vclock clocksource 0 pulse(0 1.2 0 1n 1n 49n 100n)

@@ -1,11 +1,17 @@
 Design review
 =============
 
-The plan was reviewed once before any design work. Each reviewer was given only
-the specification and the plan, worked concrete cases through it by hand, and
+The plan was reviewed before any design work. Each reviewer was given only the
+specification and the plan, worked concrete cases through it by hand, and
 reported only faults that could be shown with a failing case. The plan was
-fixed for every finding. The table keeps the result, with the bench or run that
-covers each case now.
+fixed for every finding of that first reading (F1 to F10). A second reading of
+the plan, again without simulation, gave three more cases (S1 to S3). We ran
+the shortest simulation that shows each of them, and the second table keeps
+what it showed and where each case stands. The tables list the bench or run
+that covers each case now.
+
+First reading
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +28,8 @@ covers each case now.
        13 deg at tt and below zero at ss_hot.
      - high
      - The pass device never carries less than 50 uA (divider 40 uA, gmf2 copy
-       9 uA). Cm1 was then taken above its Butterworth value for 55 deg at no
-       load.
+       9 uA). Cm1 stays at its Butterworth value (1.59 pF), and the margin with
+       no load is a row of its own.
      - loop bench at iload = 0 (row stability_noload); iq prints vout_pp_mv
    * - F2
      - A start-up bench from all nodes at zero puts VBP at 0 V, so the beta
@@ -87,3 +93,51 @@ covers each case now.
      - Stage 1 is a symmetrical OTA and gmf1 is a second pair of crossed 1:1
        outputs of the same mirrors.
      - ffratio bench, own rows gmf1_ratio and gmf2_ratio (within 10% of 1)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - What was run, and the fix
+     - Covered by
+   * - S1
+     - Logic that draws 5 mA at a 10 MHz clock switches 5 mA / (1.2 V x
+       10 MHz) = 417 pF every cycle, while the loop was sized for the 10 pF
+       the plan allowed (CL about 34 pF). The loop is stable only while
+       β·gm1/Cm1 stays below gm3/CL, so a real domain makes it oscillate at
+       light load.
+     - high
+     - Shown by the loop bench at tt with no load (run cdom_tt, schematic): 55.8 deg at
+       40 pF, 50.7 deg at 50 pF, 38.9 deg at 60 pF of domain capacitance.
+       Sizing Cm1 and Cm2 for about 450 pF needs some 21 pF and 45 pF of cmim,
+       which does not fit in the erramp's 150 by 150 um, so the fix is a
+       change of architecture. It gets the same review before it is built.
+       Not fixed yet.
+     - own row stability_domain (loop at 417 pF and 0, 0.1 and 5 mA), on the
+       pending list with its worst figure
+   * - S2
+     - The kit cells of func and functt draw about 2 uA of the 5 mA, and a
+       steady sink carries the rest, so a regulator that slews on real
+       current pulses would still pass both rows.
+     - medium
+     - func prints the logic's mean current (icells_ua, 1.69 uA at tt in run
+       func4_tt, schematic). A
+       pulsed share of the 5 mA at the domain clock brings the domain's own
+       capacitance with it, so it waits for the fix of S1. Not fixed yet.
+     - pending item pulsed_load
+   * - S3
+     - A model fitted at 5 mA alone meets the rejection row but starts a 0.2
+       to 5 mA profile with gm3 more than ten times too high and with no
+       limit on PG's slew (about 9 uA into some 10 pF).
+     - medium
+     - The model is not built yet. Its rule: gm3 and the output conductance
+       are taken against load from 0.1 to 5 mA, stage 2's current limit into
+       PG is included, and the model's undershoot is compared with the ldstep
+       result before any load profile is recorded.
+     - pending item model

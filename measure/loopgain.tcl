@@ -1,86 +1,6 @@
 # usage: tclsh measure/loopgain.tcl FILE  (gm_db is printed only if the phase falls through -180 deg above the crossing)
 
-proc isNumber {field} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]
-}
-
-# wrdata reader
-proc readWrdata {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-
-    set names {}
-    set rows {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $names] == 0} {
-            if {[isNumber [lindex $fields 0]]} {
-                error "$path has no header line"
-            }
-            set names $fields
-            continue
-        }
-        if {[llength $fields] != [llength $names]} {
-            error "$path line $lineNumber has [llength $fields] fields, the header has [llength $names]"
-        }
-        foreach field $fields {
-            if {[regexp -nocase {^[-+]?nan} $field]} {
-                error "$path line $lineNumber holds NaN"
-            }
-            if {![isNumber $field] || abs(double($field)) > 1.7976931348623157e308} {
-                error "$path line $lineNumber: cannot read \"$field\" as a number"
-            }
-        }
-        lappend rows $fields
-    }
-    if {[llength $names] == 0} {
-        error "$path is empty"
-    }
-    return [dict create path $path names $names rows $rows]
-}
-
-proc findColumn {data name width} {
-    set found [lsearch -all -exact -nocase [dict get $data names] $name]
-    set count [llength $found]
-    if {$count == 0} {
-        error "no column $name in [dict get $data path]"
-    }
-    if {$count == 2 && [lindex $found 1] == [lindex $found 0] + 1} {
-        set kind complex
-    } elseif {$count == 1} {
-        set kind real
-    } else {
-        error "column $name appears $count times in [dict get $data path]"
-    }
-    if {$width == 2 && $kind eq "real"} {
-        error "$name is a real vector, a complex one is needed"
-    }
-    if {$width == 1 && $kind eq "complex"} {
-        error "$name is a complex vector, a real one is needed"
-    }
-    return [lindex $found 0]
-}
-
-proc column {data index} {
-    set values {}
-    foreach row [dict get $data rows] {
-        lappend values [expr {double([lindex $row $index])}]
-    }
-    return $values
-}
-
-proc complexColumn {data name} {
-    set index [findColumn $data $name 2]
-    return [lmap re [column $data $index] im [column $data [expr {$index + 1}]] {list $re $im}]
-}
+source [file join [file dirname [info script]] records.tcl]
 
 proc main {arguments} {
     if {[llength $arguments] != 1} {
@@ -185,9 +105,4 @@ proc main {arguments} {
     return $lines
 }
 
-if {[catch {main $argv} result]} {
-    puts stderr "loopgain: $result"
-    exit 1
-}
-puts [join $result \n]
-exit 0
+runMain loopgain $argv

@@ -17,6 +17,12 @@ foreach file [lsort [glob -directory $directory *.test]] {
     }
     incr passed $pass
     incr failed $fail
+
+    # a skipped test did not run, so it counts as failed
+    if {$skip > 0} {
+        puts "[file tail $file]: $skip tests skipped"
+        incr failed $skip
+    }
     foreach {line name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
         if {$name in $knownMisses} {
             lappend missed $name

@@ -1,0 +1,25 @@
+Loop unstable with the domain's own capacitance
+===============================================
+
+Failure
+-------
+The loop was sized for about 34 pF on VOUT (COUT and the 10 pF that the
+benches put there). A domain that draws 5 mA at a 10 MHz clock switches
+about 417 pF every cycle, and with that load the row stability_domain
+fails: the phase margin is -75 deg at ff_cold with no load (schematic, run
+full3 of the sign-off), and 8 of its 12 points are below 45 deg. At tt with
+no load the margin is 55.8 deg at 40 pF, 50.7 deg at 50 pF and 38.9 deg at
+60 pF of domain capacitance (loop bench, schematic, run cdom_tt).
+
+Cause
+-----
+The loop stays stable only while its crossing, β·gm1/Cm1, is below the
+output pole gm3/CL. A larger CL pulls the output pole down through the
+crossing, and most at light load, where gm3 is smallest.
+
+Fix
+---
+Not fixed yet. Sizing Cm1 and Cm2 for about 450 pF needs some 21 pF and
+45 pF of cmim, which does not fit in the erramp's 150 by 150 um, so the fix
+is a change of architecture. The row stays on the pending list with its
+worst figure until then.
