@@ -3,12 +3,13 @@ Design review
 
 The plan was reviewed before any design work. Each reviewer was given only the
 specification and the plan, worked concrete cases through it by hand, and
-reported only faults that could be shown with a failing case. The plan was
-fixed for every finding of that first reading (F1 to F10). A second reading of
-the plan, again without simulation, gave three more cases (S1 to S3). We ran
-the shortest simulation that shows each of them, and the second table keeps
-what it showed and where each case stands. The tables list the bench or run
-that covers each case now.
+reported only faults that could be shown with a failing case. The plan was fixed
+for every finding of that first reading (F1 to F10). The figures in its failing
+cases are the reviewers' hand calculations, not simulations. A second reading of
+the plan, again without simulation, gave three more cases (S1 to S3). We ran the
+shortest simulation that shows each of them, and the second table keeps what it
+showed and where each case stands. The tables list the bench or run that covers
+each case now.
 
 First reading
 -------------
@@ -113,12 +114,12 @@ Second reading
        β·gm1/Cm1 stays below gm3/CL, so a real domain makes it oscillate at
        light load.
      - high
-     - Shown by the loop bench at tt with no load (run cdom_tt, schematic): 55.8 deg at
-       40 pF, 50.7 deg at 50 pF, 38.9 deg at 60 pF of domain capacitance.
-       Sizing Cm1 and Cm2 for about 450 pF needs some 21 pF and 45 pF of cmim,
-       which does not fit in the erramp's 150 by 150 um, so the fix is a
-       change of architecture. It gets the same review before it is built.
-       Not fixed yet.
+     - Shown by the loop bench at tt with no load (run cdom_tt, schematic):
+       55.8 deg at 40 pF, 50.7 deg at 50 pF, 38.9 deg at 60 pF of domain
+       capacitance. Sizing Cm1 and Cm2 for about 450 pF needs some 21 pF and
+       45 pF of cmim, which does not fit in the erramp's 150 by 150 um, so
+       the fix is a change of architecture. It gets the same review before
+       it is built. Not fixed yet.
      - own row stability_domain (loop at 417 pF and 0, 0.1 and 5 mA), on the
        pending list with its worst figure
    * - S2

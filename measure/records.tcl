@@ -82,6 +82,17 @@ proc complexColumn {data name} {
     return [lmap re [column $data $index] im [column $data [expr {$index + 1}]] {list $re $im}]
 }
 
+# first column of a transient record, which must not run backwards
+proc timeColumn {data} {
+    set times [column $data 0]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        if {[lindex $times $i] < [lindex $times $i-1]} {
+            error "time runs backwards after [lindex $times $i-1] s"
+        }
+    }
+    return $times
+}
+
 proc realColumn {data name} {
     return [column $data [findColumn $data $name 1]]
 }

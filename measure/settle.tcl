@@ -14,16 +14,11 @@ proc main {arguments} {
     }
 
     set data [readWrdata [lindex $arguments 0]]
-    set times [column $data 0]
+    set times [timeColumn $data]
     set values [realColumn $data [dict get $options column]]
     set count [llength $times]
     if {$count < 3} {
         error "$count time points, at least 3 are needed"
-    }
-    for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $times $i] < [lindex $times $i-1]} {
-            error "time runs backwards after [lindex $times $i-1] s"
-        }
     }
     set first [lindex $times 0]
     set last [lindex $times end]

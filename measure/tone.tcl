@@ -52,15 +52,9 @@ proc main {arguments} {
     }
 
     set data [readWrdata [lindex $arguments 0]]
-    set times [column $data 0]
+    set times [timeColumn $data]
     set inValues [realColumn $data [dict get $options in]]
     set outValues [realColumn $data [dict get $options out]]
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        if {[lindex $times $i] < [lindex $times $i-1]} {
-            error "time runs backwards after [lindex $times $i-1] s"
-        }
-    }
-
     # A window that ends on the last time point can overshoot it by a rounding error, so a
     # slack of 1e-9 of the span is allowed and the window is clipped to the record.
     set stop [expr {$start + $span}]

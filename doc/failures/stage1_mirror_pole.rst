@@ -3,13 +3,15 @@ Stage 1 mirrors too large for the no-load margin
 
 Failure
 -------
-To raise supply rejection we enlarged the stage-1 mirror devices to
-16 um by 8 um. The loop bench then lost about 15 deg of phase margin with no
-load, because the diode-connected mirror input is a pole inside the gmf1 path
-and its gate capacitance grew with the area.
+To raise supply rejection we enlarged the stage-1 mirror devices to 16 um by
+8 um. The loop bench then lost about 15 deg of phase margin with no load
+(schematic; that run's folder was not kept), because the diode-connected
+mirror input is a pole inside the gmf1 path and its gate capacitance grew
+with the area.
 
 Fix
 ---
 The mirrors went back to 6 um by 3 um (PMOS) and 2 um by 4 um (NMOS). The
 rejection at 10 kHz and 5 mA still clears its limit at every corner in the
-schematic sign-off run, so the larger devices bought nothing we needed.
+schematic sign-off run full3 (46.1 dB at ss_hot, the worst), so the larger
+devices bought nothing we needed.
