@@ -4,12 +4,12 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LEAVES := bias ssref stage1 stage2 erramp pass fbdiv cout
+LEAVES := bias ssref stage1 stage2 erramp pass bleed ilimit fbdiv cout
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dcerr loop psrr dropout ldstep startup iq biasup ffratio func functt
+BENCHES := dcerr loop psrr dropout ldstep startup iq biasup ffratio replica overload func functt
 
-.PHONY: all deps netlists tcltest bench test signoff clean
+.PHONY: all deps netlists layout kitrules tcltest bench test signoff crossings clean
 
 all: netlists
 
@@ -25,6 +25,23 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $* ' $@
 
+# erramp layout, drawn by its Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/erramp.gds
+
+build/layout/erramp.gds: layout/erramp.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/erramp.log 2>&1
+	@test -s $@ || { tail $(@D)/erramp.log; exit 1; }
+
+# our own measure of LU.b and the wide-metal spacing rules on the drawn erramp
+kitrules: build/layout/erramp.gds
+	tclsh measure/kitrules.tcl $< -cell erramp
+
+doc/erramp_layout.png: build/layout/erramp.gds layout/picture.py
+	$${PYTHON_EXE:-python3} layout/picture.py $< $@
+
 tcltest:
 	tclsh tests/all.tcl
 
@@ -33,7 +50,7 @@ bench: deps netlists
 	signoff sim signoff/icereg.toml $(BENCHES) --corner tt
 
 # whole sign-off on every configuration, then the open list
-signoff: netlists
+signoff: netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
@@ -46,6 +63,8 @@ test: deps
 	    if "$$@"; then passed=$$((passed + 1)); echo "== $$name: passed"; \
 	    else failed=$$((failed + 1)); echo "== $$name: FAILED"; fi; }; \
 	step netlists $(MAKE) --no-print-directory netlists; \
+	step layout $(MAKE) --no-print-directory layout; \
+	step kitrules $(MAKE) --no-print-directory kitrules; \
 	step tcltest tclsh tests/all.tcl; \
 	for config in $(CONFIGS); do \
 	    step "signoff run $$config" signoff run $$config; \
@@ -54,6 +73,10 @@ test: deps
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is missing"; failed=$$((failed + 1)); fi; \
 	echo "$$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
+
+# each block's shortest bench at the crossings, outside CI; the record is doc/crossings.rst
+crossings: netlists layout
+	bash crossings/run.sh
 
 clean:
 	rm -rf build

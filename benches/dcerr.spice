@@ -1,5 +1,5 @@
 icereg DC output error at light and heavy load
-.param vdd=1.65 iload=5m cdom=10p
+.param vdd=1.65 iload=5m cdom=1n
 .options num_threads=1 method=gear reltol=1e-4
 
 .include spice/icereg.spice
@@ -15,12 +15,16 @@ Ren ensource en 1k
 
 xdut vin vout 0 vref en icereg
 
+
 * load
 Iload vout 0 0.1m
 Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
+* Newton iterations from zero often miss this operating point, so the fallback is a
+* transient from power-up that runs long enough for the soft start and its help to end.
+optran 1 1 1 100n 200u 0
 save vout vin vsupply#branch
 
 * light load

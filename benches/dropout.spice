@@ -1,5 +1,5 @@
 icereg dropout at full load
-.param vdd=1.65 iload=5m cdom=10p
+.param vdd=1.65 iload=5m cdom=1n
 .options num_threads=1 method=gear reltol=1e-4
 .csparam vdd_start={vdd}
 
@@ -17,12 +17,16 @@ Ren ensource en 1k
 
 xdut vin vout 0 vref en icereg
 
+
 * load
 Iload vout 0 {iload}
 Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
+* Newton iterations from zero often miss this operating point, so the fallback is a
+* transient from power-up that runs long enough for the soft start and its help to end.
+optran 1 1 1 100n 200u 0
 save vout vin vsupply#branch
 
 * supply swept down from its nominal value

@@ -1,26 +1,31 @@
 * feedforward transconductors against their main paths, stage1 and stage2 block runs
 
-.param vdd=1.65
+.param vdd=1.65 ipass=50u
 vsup VS 0 {vdd}
 rs VS VIN 0.1
 ven ENS 0 {vdd}
 ren ENS EN 1k
 xbias VIN 0 EN VBP VBN ENI ENB RDY bias
 
-* stage blocks as the erramp netlist holds them
+* stage blocks as the erramp schematic holds them
 .include build/xschem/stage1.spice
 .include build/xschem/stage2.spice
+
+* the pass replicas' currents at the bias point: I_pass/200 into the tail, I_pass/333 into
+* the adaptive sink; ipass = 50 uA is the no-load floor, 5 mA the full load
+iisns1 VIN ISNS1 {ipass/200}
+iisns2 VIN ISNS2 {ipass/333}
 
 * stage 1, outputs held at their closed-loop levels
 vref VREFF 0 0.6
 vfb FB 0 0.6 ac 1
-x1 VIN 0 VBP VBN VREFF FB V1 VOUT1 stage1
+x1 VIN 0 VBP ENB VREFF FB V1 VOUT1 ISNS1 stage1
 vv1 V1 0 0.75
 vo1 VOUT1 0 1.2
 
 * stage 2, input set where the mirror balances the sink, outputs held
 vin2 V1B 0 0.75 ac 1
-x2 VIN 0 VBN ENI V1B PG VOUT2 stage2
+x2 VIN 0 VBP VBN RDY V1B PG VOUT2 ISNS2 stage2
 vpg PG 0 {vdd-0.6}
 vo2 VOUT2 0 1.2
 

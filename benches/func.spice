@@ -1,5 +1,5 @@
 icereg main function with switching logic on the output
-.param vdd=1.65 iload=5m cdom=10p icells=2u
+.param vdd=1.65 iload=5m cdom=1n icells=2u ipulse=2.5m
 .options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 trtol=1
 * The run stops with a time step too small at some corners, in start-up or at a clock
 * edge, with the default tolerances. These are the settings with which every corner ran
@@ -19,15 +19,21 @@ Ren ensource en 1k
 
 xdut vin vout 0 vref en icereg
 
-* load: the logic and a steady sink for the rest of iload
-* icells is an estimate of the logic's mean current, which is printed as icells_ua.
-* The sink folds back below about 0.1 V. Its expression takes the parameters bare and in
-* parentheses: written with braces, it became a constant 5 mA that pulled VOUT to -2 V while
-* EN was low (note "Function benches stopped in the transient").
+* load: the nominal domain, that is its capacitance, half of iload as current pulses at its
+* 100 MHz clock, the kit cells clocked at 10 MHz, and a steady sink for the rest
+* A pulse is 1 ns up, 1.5 ns flat and 1 ns down at 10 mA, 25 pC in each 10 ns cycle. icells is an
+* estimate of the cells' mean current, which is printed as icells_ua with the other shares.
+* The sinks fold back below about 0.1 V. Their expressions take the parameters bare and in
+* parentheses: written with braces, the steady sink became a constant 5 mA that pulled VOUT to
+* -2 V while EN was low (note "Function benches stopped in the transient").
 Cdom vout 0 {cdom}
 Vcells vout logicsupply 0
 xlogic clockin logicsupply 0 domain
-Bsteady vout 0 i = (iload - icells)*tanh(v(vout)/50m)
+Vsteady vout steadyload 0
+Bsteady steadyload 0 i = (iload - ipulse - icells)*tanh(v(steadyload)/50m)
+Vpulses vout pulseload 0
+Vshape shape 0 pulse(0 1 16u 1n 1n 1.5n 10n)
+Bpulses pulseload 0 i = 4*ipulse*v(shape)*tanh(v(pulseload)/50m)
 
 * clock, 10 MHz from 16 us
 Vclock clocksource 0 pulse(0 1.2 16u 1n 1n 49n 100n)
@@ -35,7 +41,7 @@ Rclock clocksource clockin 100
 
 .control
 set num_threads=1
-save vout vcells#branch
+save vout vcells#branch vsteady#branch vpulses#branch
 tran 1n 33u 0 5n
 * a transient that stopped early prints no figure
 let t_end = time[length(time) - 1]
@@ -45,8 +51,12 @@ else
   meas tran m_highest max v(vout) from=21u to=33u
   meas tran m_lowest min v(vout) from=21u to=33u
   meas tran m_cells avg i(vcells) from=21u to=33u
+  meas tran m_pulses avg i(vpulses) from=21u to=33u
+  meas tran m_steady avg i(vsteady) from=21u to=33u
   let icells_ua = 1e6*m_cells
-  print icells_ua m_highest m_lowest
+  let ipulses_ma = 1e3*m_pulses
+  let isteady_ma = 1e3*m_steady
+  print icells_ua ipulses_ma isteady_ma m_highest m_lowest
   let vout_dev_mv = 1e3*abs(m_highest - 1.2)
   if abs(m_lowest - 1.2) > abs(m_highest - 1.2)
     let vout_dev_mv = 1e3*abs(m_lowest - 1.2)

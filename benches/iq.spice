@@ -1,5 +1,5 @@
 icereg quiescent current and leakage with enable low
-.param vdd=1.8 iload=0 cdom=10p
+.param vdd=1.8 iload=0 cdom=1n
 .options num_threads=1 method=gear reltol=1e-4
 
 .include spice/icereg.spice

@@ -1,5 +1,5 @@
 icereg load step from 0.2 to 5 mA and back
-.param vdd=1.65 iload=5m cdom=10p
+.param vdd=1.65 iload=5m cdom=1n
 .options num_threads=1 method=gear reltol=1e-4
 
 .include spice/icereg.spice
@@ -30,6 +30,7 @@ tran 10n 70u 0 10n
 meas tran m_settled avg v(vout) from=22u to=25u
 meas tran m_spread pp v(vout) from=22u to=25u
 meas tran m_lowest min v(vout) from=25u to=46u
+meas tran m_peak max v(vout) from=25u to=46u
 meas tran m_highest max v(vout) from=46u to=70u
 meas tran m_iin avg i(vsupply) from=22u to=25u
 let vout_v = m_settled
@@ -39,7 +40,8 @@ print vout_v iin_ma
 if abs(m_settled - 1.2) < 0.1 & m_spread < 0.005
   let undershoot_mv = 1e3*(m_settled - m_lowest)
   let overshoot_mv = 1e3*(m_highest - m_settled)
-  print undershoot_mv overshoot_mv
+  let step_peak_mv = 1e3*(m_peak - m_settled)
+  print undershoot_mv overshoot_mv step_peak_mv
 else
   echo "ldstep: the output has not settled near 1.2 V before the step, so no figure is printed"
 end

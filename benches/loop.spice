@@ -1,5 +1,5 @@
 icereg loop gain by double injection at the feedback input
-.param vdd=1.65 iload=5m cdom=10p
+.param vdd=1.65 iload=5m cdom=1n
 .options num_threads=1 method=gear reltol=1e-4
 
 .include spice/icereg.spice
@@ -15,6 +15,7 @@ Ren ensource en 1k
 
 xdut vin vout 0 vref en fbdiv fb icereg_open
 
+
 * injection between the divider tap (y) and the amplifier input (x)
 * Both probe currents are taken in the direction of the loop, from y towards x:
 * i(vprobey) flows from FBDIV into the junction, i(vprobex) from the junction on to FB.
@@ -29,6 +30,9 @@ Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
+* Newton iterations from zero often miss this operating point, so the fallback is a
+* transient from power-up that runs long enough for the soft start and its help to end.
+optran 1 1 1 100n 200u 0
 set wr_singlescale
 set wr_vecnames
 save vout vin vsupply#branch fb xside vprobey#branch vprobex#branch

@@ -1,5 +1,5 @@
 icereg supply rejection by small-signal analysis
-.param vdd=1.65 iload=5m cdom=10p
+.param vdd=1.65 iload=5m cdom=1n
 .options num_threads=1 method=gear reltol=1e-4
 
 .include spice/icereg.spice
@@ -15,13 +15,17 @@ Ren ensource en 1k
 
 xdut vin vout 0 vref en icereg
 
+
 * load
 Iload vout 0 {iload}
 Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
-save vout vin vsupply#branch xdut.vreff xdut.xamp.v1 xdut.xamp.x1.tail xdut.pg
+* Newton iterations from zero often miss this operating point, so the fallback is a
+* transient from power-up that runs long enough for the soft start and its help to end.
+optran 1 1 1 100n 200u 0
+save vout vin vsupply#branch xdut.xcore.vreff xdut.xcore.xamp.v1 xdut.xcore.isns1 xdut.xcore.pg
 
 * operating point
 op
@@ -39,9 +43,9 @@ end
 * The floor of 1e-15 keeps db() defined on a net that carries no ripple at all.
 ac dec 40 100 10meg
 let out_db = db(mag(v(vout)/v(vin)) + 1e-15)
-let vreff_db = db(mag(v(xdut.vreff)/v(vin)) + 1e-15)
-let v1_db = db(mag(v(xdut.xamp.v1)/v(vin)) + 1e-15)
-let tail_db = db(mag(v(xdut.xamp.x1.tail)/v(vin)) + 1e-15)
+let vreff_db = db(mag(v(xdut.xcore.vreff)/v(vin)) + 1e-15)
+let v1_db = db(mag(v(xdut.xcore.xamp.v1)/v(vin)) + 1e-15)
+let tail_db = db(mag(v(xdut.xcore.isns1)/v(vin)) + 1e-15)
 meas ac m_out10k find out_db at=10k
 meas ac m_out100k find out_db at=100k
 meas ac m_vreff10k find vreff_db at=10k

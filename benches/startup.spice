@@ -1,5 +1,5 @@
 icereg start-up from enable, and again after a 1 us enable-low glitch
-.param vdd=1.65 iload=5m cdom=10p
+.param vdd=1.65 iload=5m cdom=1n
 .param enstart=0 englitch=1
 .options num_threads=1 method=gear reltol=1e-4
 
@@ -27,11 +27,21 @@ Cdom vout 0 {cdom}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vout
+save vout xdut.xcore.vreff
 
 tran 10n 40u 0 10n
 let output = v(vout)
 wrdata startup_enable.dat output
+let ahead = v(vout) - 2*v(xdut.xcore.vreff)
+meas tran m_ahead max ahead from=1u to=40u
+
+* VOUT running ahead of twice VREFF during the ramp; lagging behind it counts as zero.
+* Only the enable run counts, because after the glitch VOUT starts above the restarted ramp.
+let ramp_mv = 1e3*m_ahead
+if ramp_mv < 0
+  let ramp_mv = 0
+end
+print ramp_mv
 
 alterparam enstart=1
 alterparam englitch=0

@@ -95,8 +95,16 @@ First reading
        outputs of the same mirrors.
      - ffratio bench, own rows gmf1_ratio and gmf2_ratio (within 10% of 1)
 
-Second reading
---------------
+Second reading and the domain
+-----------------------------
+
+The second reading (S1 to S3), a reading of the first landing's netlists and
+waveforms with short scratch runs (R1 to R5), and a review of the revised plan
+(D1 to D4) all came back to the same gap: the domain the regulator exists for
+brings up to 1 nF to VOUT, and the first cut was sized for 34 pF. The plan was
+revised to state the domain as 0 to 1 nF, size the compensation for it and make
+both gain stages' bias follow the load. The figures under "Covered by" are from
+the final sign-off run named in the README (schematic, with erramp extracted).
 
 .. list-table::
    :header-rows: 1
@@ -105,40 +113,88 @@ Second reading
    * - Case
      - Failing case
      - Severity
-     - What was run, and the fix
+     - Fix, or the reason for none
      - Covered by
    * - S1
-     - Logic that draws 5 mA at a 10 MHz clock switches 5 mA / (1.2 V x
-       10 MHz) = 417 pF every cycle, while the loop was sized for the 10 pF
-       the plan allowed (CL about 34 pF). The loop is stable only while
-       β·gm1/Cm1 stays below gm3/CL, so a real domain makes it oscillate at
-       light load.
+     - A 5 mA domain at 10 MHz switches 417 pF per cycle while the loop was
+       sized for about 34 pF; the first cut gave -75 deg at ff_cold with no
+       load and 417 pF.
      - high
-     - Shown by the loop bench at tt with no load (run cdom_tt, schematic):
-       55.8 deg at 40 pF, 50.7 deg at 50 pF, 38.9 deg at 60 pF of domain
-       capacitance. Sizing Cm1 and Cm2 for about 450 pF needs some 21 pF and
-       45 pF of cmim, which does not fit in the erramp's 150 by 150 um, so
-       the fix is a change of architecture. It gets the same review before
-       it is built. Not fixed yet.
-     - own row stability_domain (loop at 417 pF and 0, 0.1 and 5 mA), on the
-       pending list with its worst figure
+     - Domain stated as 0 to 1 nF, compensation sized for 1 nF, stage bias
+       from replicas of the pass device (R2).
+     - locked rows phase_margin and stability_noload at 0 and 1 nF
    * - S2
-     - The kit cells of func and functt draw about 2 uA of the 5 mA, and a
-       steady sink carries the rest, so a regulator that slews on real
-       current pulses would still pass both rows.
+     - The function benches' kit cells drew 0.03% of the load, so current
+       pulses were never tried.
      - medium
-     - func prints the logic's mean current (icells_ua, 1.69 uA at tt in run
-       func4_tt, schematic). A
-       pulsed share of the 5 mA at the domain clock brings the domain's own
-       capacitance with it, so it waits for the fix of S1. Not fixed yet.
-     - pending item pulsed_load
+     - func and functt run the nominal domain: 1 nF, 2.5 mA as 25 pC pulses
+       at 100 MHz, the kit cells at 10 MHz and a steady sink; func prints
+       each share's mean current.
+     - rows function and function_tt at 1 nF
    * - S3
-     - A model fitted at 5 mA alone meets the rejection row but starts a 0.2
-       to 5 mA profile with gm3 more than ten times too high and with no
-       limit on PG's slew (about 9 uA into some 10 pF).
+     - A model fitted at 5 mA alone would start a load profile with gm3 ten
+       times too high and no slew limit at PG.
      - medium
-     - The model is not built yet. Its rule: gm3 and the output conductance
-       are taken against load from 0.1 to 5 mA, stage 2's current limit into
-       PG is included, and the model's undershoot is compared with the ldstep
-       result before any load profile is recorded.
+     - Not built in this revision; the model is still to come, with gm3 and
+       the output conductance against load and stage 2's current limit.
      - pending item model
+   * - R1
+     - At tt and 5 mA VOUT reached 1.12 V 0.7 us after VREFF was released,
+       while twice VREFF was near 0.5 V.
+     - medium
+     - PG is held at VIN until RDY, start-up help while the ramp runs, and a
+       lower clamp on V1 so that the loop keeps control (failure note "Start-up
+       ran ahead of the ramp"). VOUT still runs up to 170 mV ahead at 5 mA at
+       the slow corners.
+     - own row startup_ramp (at most 100 mV), pending with its worst figure;
+       startup rows at 0 and 1 nF
+   * - R2
+     - Capacitors merely scaled for 1 nF: crossing 26 kHz and 26.7 dB at
+       ss_cold, start-up not settled in 30 us.
+     - high
+     - Replica 1:200 into stage 1's tail and 1:333 into a limited sink of
+       stage 2; the crossing at 5 mA is 320 to 600 kHz.
+     - psrr_10k, phase_margin, undershoot and startup rows; replica_loop
+   * - R3
+     - The lock held every row at 10 pF.
+     - high
+     - The lock runs the domain's two ends; every deck takes {cdom} with a
+       default of 1 nF.
+     - the lock
+   * - R4
+     - The pulsed domain's switch-on fell inside functt's DFT window.
+     - medium
+     - In functt the pulse share carries its mean in the operating point and
+       turns into pulses of the same mean after the first picosecond.
+     - row function_tt; the no-ripple run recorded in the README
+   * - R5
+     - Whether the domain's capacitance is real depends on its clock.
+     - medium
+     - Domain window 0 to 1 nF and the per-cycle droop I/(f C_dom) in the
+       README.
+     - func and functt at the nominal domain
+   * - D1
+     - Butterworth capacitors for 1 nF at the first cut's floors came to 160
+       to 245 pF.
+     - high
+     - Floors cut to 0.5 uA in stage 1 and about 2.6 uA in stage 2. The rule
+       still asks 116 pF (failure note "Butterworth capacitors over the
+       budget"); 43 pF are drawn and the loop bench judges them.
+     - phase_margin and stability_noload; erramp's drawn area
+   * - D2
+     - At 0.1 mA the light-load loop cannot settle in 20 us.
+     - high
+     - Start-up help from RDY while the ramp runs (1 mA bleed on VOUT and
+       extra tail and sink current, all gone in steady state).
+     - startup_settle at 0.1 and 5 mA, 0 and 1 nF, every corner
+   * - D3
+     - functt with 100 MHz pulses was said to overrun CI.
+     - medium
+     - None needed; the run time is in the CI log.
+     - CI log of functt
+   * - D4
+     - A PULSE source starts at its initial value, so the pulse share arrived
+       as a 2.5 mA step at t = 0.
+     - medium
+     - As R4.
+     - as R4

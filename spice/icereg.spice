@@ -1,28 +1,36 @@
 * icereg top level: capacitor-less 1.2 V regulator
 
-* regulator with the divider tap and the amplifier input apart, for loop injection
-.subckt icereg_open VIN VOUT VSS VREF EN FBDIV FB
+* The core has the feedback path and the replica path apart, so that the loop benches can
+* break them for injection; the wrappers below close what they do not break.
+.subckt icereg_core VIN VOUT VSS VREF EN FBDIV FB ISNSP ISNS2
 xbias VIN VSS EN VBP VBN ENI ENB RDY bias
 xssref VIN VSS ENI RDY VREF VREFF ssref
-xamp VIN VSS VBP VBN ENI VREFF FB PG VOUT erramp
-xpass VIN PG VOUT pass
+xamp VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 erramp
+xpass VIN PG VOUT ISNS1 ISNSP ILIM pass
+xlimit VIN VSS VBP VBN PG ILIM ilimit
+xbleed VIN VSS VBN ENI RDY VOUT ISNS1 ISNS2 bleed
 xdiv VOUT FBDIV VSS fbdiv
 xcout VOUT VSS cout
 
-* wire loads: PG runs the length of the pass device, VOUT across the array
-xwpg PG VSS cparasitic C=20f
+* wire loads: PG runs the length of the pass device, VOUT across the array, the replica
+* drains from the pass array to the amplifier
+xwpg PG VSS cparasitic C=40f
 xwout VOUT VSS cparasitic C=50f
-.ends icereg_open
+xwisns1 ISNS1 VSS cparasitic C=20f
+xwisns2 ISNS2 VSS cparasitic C=20f
+.ends icereg_core
 
 * regulator
 .subckt icereg VIN VOUT VSS VREF EN
-xbias VIN VSS EN VBP VBN ENI ENB RDY bias
-xssref VIN VSS ENI RDY VREF VREFF ssref
-xamp VIN VSS VBP VBN ENI VREFF FB PG VOUT erramp
-xpass VIN PG VOUT pass
-xdiv VOUT FB VSS fbdiv
-xcout VOUT VSS cout
-
-xwpg PG VSS cparasitic C=20f
-xwout VOUT VSS cparasitic C=50f
+xcore VIN VOUT VSS VREF EN FB FB ISNS2 ISNS2 icereg_core
 .ends icereg
+
+* divider tap (FBDIV) and amplifier input (FB) apart, for loop injection
+.subckt icereg_open VIN VOUT VSS VREF EN FBDIV FB
+xcore VIN VOUT VSS VREF EN FBDIV FB ISNS2 ISNS2 icereg_core
+.ends icereg_open
+
+* replica drain (ISNSP) and adaptive sink input (ISNS2) apart, for the replica loop
+.subckt icereg_replica VIN VOUT VSS VREF EN ISNSP ISNS2
+xcore VIN VOUT VSS VREF EN FB FB ISNSP ISNS2 icereg_core
+.ends icereg_replica

@@ -19,7 +19,9 @@ crossing, and most at light load, where gm3 is smallest.
 
 Fix
 ---
-Not fixed yet. Sizing Cm1 and Cm2 for about 450 pF needs some 21 pF and
-45 pF of cmim, which does not fit in the erramp's 150 by 150 um, so the fix
-is a change of architecture. The row stays on the pending list with its
-worst figure until then.
+The domain is now stated as 0 to 1 nF and the compensation is sized for 1 nF.
+To get the speed back at full load, both gain stages take a share of their bias
+from replicas of the pass device (1:200 into stage 1's tail, 1:333 into a limited
+sink of stage 2), so the crossing rises from about 24 kHz with no load to 320 to
+600 kHz at 5 mA. The own row stability_domain was removed, because the locked rows
+phase_margin and stability_noload now run at 0 and 1 nF.

@@ -1,0 +1,43 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {output current limit} 0 -300 0 0 0.4 0.4 {}
+T {reference 20 bias units against the 1:1000 replica:
+the limit is 13 mA at ss_cold and 26 mA at ss_hot, twice the
+full load or more, and keeps PG near its working range in a
+short, so the output recovers without running to VIN} 0 -240 0 0 0.2 0.2 {}
+T {ILIM rises once the replica passes the reference;
+Mn pulls limb down and Mpu lifts PG} 400 -60 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -200 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 -140 0 0 {name=p3 lab=VBP}
+C {ipin.sym} -200 -110 0 0 {name=p4 lab=VBN}
+C {iopin.sym} -200 -80 0 0 {name=p5 lab=PG}
+C {iopin.sym} -200 -50 0 0 {name=p6 lab=ILIM}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=Mref l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l1 lab=ILIM}
+C {lab_pin.sym} 80 100 0 0 {name=l2 lab=VBN}
+C {lab_pin.sym} 120 130 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 120 100 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=Mn l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 70 0 1 {name=l5 lab=limb}
+C {lab_pin.sym} 280 100 0 0 {name=l6 lab=ILIM}
+C {lab_pin.sym} 320 130 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 320 100 0 1 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=Mpl l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=VIN}
+C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=VBP}
+C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=limb}
+C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=Mpu l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -130 0 1 {name=l13 lab=VIN}
+C {lab_pin.sym} 480 -100 0 0 {name=l14 lab=limb}
+C {lab_pin.sym} 520 -70 0 1 {name=l15 lab=PG}
+C {lab_pin.sym} 520 -100 0 1 {name=l16 lab=VIN}
+T {wire loads} 0 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 320 0 1 {name=l17 lab=limb}
+C {lab_pin.sym} 0 380 0 1 {name=l18 lab=VSS}
