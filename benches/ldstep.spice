@@ -10,7 +10,7 @@ Rsupply supply vin 0.1
 Vref refsource 0 0.6
 Rref refsource vref 10k
 Cref vref 0 1p
-Ven ensource 0 pwl(0 0 1u 0 1.01u {vdd})
+Ven ensource 0 {vdd}
 Ren ensource en 1k
 
 xdut vin vout 0 vref en icereg
@@ -23,6 +23,9 @@ Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
+* Newton iterations from zero often miss this operating point, so the fallback is a
+* transient from power-up that runs long enough for the soft start and its help to end.
+optran 1 1 1 100n 200u 0
 save vout vin vsupply#branch
 tran 10n 70u 0 10n
 

@@ -2,7 +2,7 @@
 
 # device  type   w     l     parts drain  gate   source
 set devices {
-    x1.Mt   pmos   2     4     1   ISNS1  VBP    VIN
+    x1.Mt   pmos   3     4     1   ISNS1  VBP    VIN
     x1.Ma   pmos   40    1     4   na     FB     ISNS1
     x1.Mb   pmos   40    1     4   nb     VREFF  ISNS1
     x1.Mda  nmos   32    8     2   na     na     VSS
@@ -25,7 +25,7 @@ set devices {
     x1.Mby  pmos   15    2     2   ISNS1  by     VIN
     x1.Mc   nmos   1     0.45  1   V1     ENB    VSS
     x2.Mi   nmos   10    1     2   p2     V1     VSS
-    x2.Mf   nmos   10    1     2   VOUT   V1     VSS
+    x2.Mf   nmos   9.4   1     2   VOUT   V1     VSS
     x2.Mc2  nmos   10    1     2   mcl    mcl    VSS
     x2.Mp   pmos   20    1     2   p2     p2     VIN
     x2.Mo   pmos   20    1     2   PG     p2     VIN

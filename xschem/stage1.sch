@@ -30,7 +30,7 @@ C {ipin.sym} -400 -330 0 0 {name=p6 lab=FB}
 C {opin.sym} -400 -300 0 0 {name=p7 lab=V1}
 C {iopin.sym} -400 -270 0 0 {name=p8 lab=VOUT}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=ISNS1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -460 0 0 {name=Mt l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -460 0 0 {name=Mt l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -490 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} 180 -460 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 220 -430 0 1 {name=l3 lab=ISNS1}

@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {gm2 and gmf2: NMOS input mirrored into PG, its copy on VOUT, and a sink that follows the load} 0 -620 0 0 0.4 0.4 {}
-T {input and its copy: same size at the same gate,
-so gmf2 = gm2 over corners} 40 60 0 0 0.2 0.2 {}
+T {input and its copy at the same gate. The copy drains to VOUT (1.2 V) and Mi to p2
+(about 0.6 V), and Mo sees less drain voltage than Mp, so at equal widths gmf2 ran
+3 to 10 percent above gm2 (ffratio, schematic, all corners). Mf is 6 percent narrower
+to centre the ratio on 1.} 40 60 0 0 0.2 0.2 {}
 T {PMOS mirror 1:1 into PG} 320 -450 0 0 0.2 0.2 {}
 T {fixed floor 0.25 bias unit} 500 60 0 0 0.2 0.2 {}
 T {holds PG at VIN until RDY, so the pass device
@@ -38,7 +40,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=p2}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=V1}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=Mf l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=Mf l=1u w=9.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=VOUT}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=V1}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=VSS}
