@@ -21,6 +21,9 @@ Vsink vin sink 0
 
 * The zero-current state is VBP at VIN and VBN at VSS, held until the run starts.
 .ic v(vbp)={vdd*(1-ramp)} v(vbn)=0 v(xbias.nc)=0
+* The started state, for the operating point that the runs are measured against: the
+* nodeset leads Newton to it whether or not the start-up branch works.
+.nodeset v(vbp)={vdd-0.65} v(vbn)=0.75
 
 .control
 set num_threads=1
@@ -28,23 +31,34 @@ set wr_singlescale
 set wr_vecnames
 save vin vsink#branch
 
+* the started sink current; every record is written relative to it
+alterparam enstart=1
+reset
+op
+let i_on = i(vsink)
+print i_on
+* kept as a variable, since the vector belongs to the op plot
+set ion = "$&i_on"
+alterparam enstart=0
+reset
+
 * EN rising from the EN-low operating point
 tran 5n 10u
-let current = i(vsink)
+let current = i(vsink)/$ion
 wrdata biasup_enable.dat current
 
 * EN high from the zero-current state
 alterparam enstart=1
 reset
 tran 5n 10u
-let current = i(vsink)
+let current = i(vsink)/$ion
 wrdata biasup_held.dat current
 
 * VIN ramp from 0 in 1 ms with EN high
 alterparam ramp=1
 reset
 tran 100n 1.02m 0 100n
-let current = i(vsink)
+let current = i(vsink)/$ion
 wrdata biasup_ramp.dat current
 .endc
 

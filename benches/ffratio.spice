@@ -25,7 +25,7 @@ vo1 VOUT1 0 1.2
 
 * stage 2, input set where the mirror balances the sink, outputs held
 vin2 V1B 0 0.75 ac 1
-x2 VIN 0 VBP VBN RDY V1B PG VOUT2 ISNS2 stage2
+x2 VIN 0 VBP VBN RDY V1B PG VOUT2 ISNS2 ENB stage2
 vpg PG 0 {vdd-0.6}
 vo2 VOUT2 0 1.2
 

@@ -1,10 +1,10 @@
 icereg rejection of a 10 kHz supply ripple while logic on the output switches
 .param vdd=1.65 iload=5m cdom=1n icells=2u ipulse=2.5m ripple=50m
-.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 chgtol=1e-15 trtol=20
+.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 chgtol=1e-15
 * As in func, the default tolerances stop the run at a clock edge. trtol=1, which func
 * needs, made this run take over 20 minutes, so it uses a 1e12 ohm shunt on every node.
-* With the domain's 100 MHz pulses the default trtol of 7 took about 26 minutes; trtol=20
-* cuts the time points at each edge by a factor of four.
+* With the domain's 100 MHz pulses it takes about 26 minutes at tt with the default trtol;
+* trtol=20 stopped it with a time step too small.
 
 .include spice/icereg.spice
 .include benches/domain.spice

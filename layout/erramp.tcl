@@ -44,7 +44,8 @@ set devices {
     x2.Mcb  pmos   1     8     1   gcl    VBP    VIN
     x2.Mdr  pmos   1     0.45  1   d1     RDY    VIN
     x2.Mc1  nmos   2     1     1   gcl    gcl    mcl
-    x2.Mcl  nmos   2     1     1   RDY    gcl    V1
+    x2.Mcl  nmos   2     1     1   cl     gcl    V1
+    x2.Mcs  pmos   2     0.45  1   cl     ENB    VIN
 }
 
 # capacitor  units  side  top plate  bottom plate
@@ -63,12 +64,12 @@ set rows {
                 {x2.Ms} {x2.Mbd1}}
     {nmos VSS   {x1.Mda x1.Mna x1.Ms1 x1.Mnx x1.Mdb x1.Mnb x1.Msf x1.Mny} {x1.Mc}}
     {pmos VIN   {x1.Mpa x1.Mof x1.Mpy x1.Mpb x1.Mo1 x1.Mpx} {x1.Mbx x1.Mdx} {x1.Mby x1.Mdy} {x2.Mp x2.Mo}
-                {x2.Msr1 x2.Mdd1} {x1.Mt} {x2.Mu} {x2.Mbd2} {x2.Mcb} {x2.Mdr}}
+                {x2.Msr1 x2.Mdd1} {x1.Mt} {x2.Mu} {x2.Mbd2} {x2.Mcb} {x2.Mdr} {x2.Mcs}}
     {pmos ISNS1 {x1.Ma x1.Mb}}
 }
 
 # Metal4 spines from the left, VOUT first because it must lie under the first column of capacitors
-set spines {VOUT V1 PG VIN VSS VBP VBN ENB RDY VREFF FB ISNS1 ISNS2 na nb pa pb p2 bx by d1 d2 gcl mcl}
+set spines {VOUT V1 PG VIN VSS VBP VBN ENB RDY VREFF FB ISNS1 ISNS2 na nb pa pb p2 bx by d1 d2 gcl mcl cl}
 set labelled {VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 V1}
 
 set part_gap 0.6

@@ -1,16 +1,26 @@
-# usage: tclsh measure/settle.tcl FILE -column COL -start T0 -band FRACTION ?-final VALUE? ?-from T1? ?-name NAME? ?-peak NAME?
+# usage: tclsh measure/settle.tcl FILE -column COL -start T0 -band FRACTION ?-final VALUE? ?-from T1? ?-name NAME? ?-peak NAME? ?-unsettled error|bound?
+#
+# A record that ends outside the band is refused, or with -unsettled bound the time from
+# -start to the end of the record is printed as a lower bound, with a note on stderr.
 
 source [file join [file dirname [info script]] records.tcl]
 
 proc main {arguments} {
     if {[llength $arguments] < 1} {
-        error "usage: tclsh settle.tcl FILE -column COL -start T0 -band FRACTION ?-final VALUE? ?-from T1? ?-name NAME? ?-peak NAME?"
+        error "usage: tclsh settle.tcl FILE -column COL -start T0 -band FRACTION ?-final VALUE? ?-from T1? ?-name NAME? ?-peak NAME? ?-unsettled error|bound?"
     }
-    set options [parseOptions [lrange $arguments 1 end] {column start band} {final from name peak}]
+    set options [parseOptions [lrange $arguments 1 end] {column start band} {final from name peak unsettled}]
     set start [numberOption $options start]
     set band [numberOption $options band]
     if {$band <= 0.0} {
         error "-band must be positive"
+    }
+    set unsettled error
+    if {[dict exists $options unsettled]} {
+        set unsettled [dict get $options unsettled]
+    }
+    if {$unsettled ni {error bound}} {
+        error "-unsettled must be error or bound, not \"$unsettled\""
     }
 
     set data [readWrdata [lindex $arguments 0]]
@@ -73,11 +83,15 @@ proc main {arguments} {
             break
         }
     }
-    if {$outside == [llength $seriesValues] - 1} {
-        error "[dict get $options column] is still outside [format %.6g $low] to [format %.6g $high] V at the end of the record"
-    }
     set settle 0.0
-    if {$outside >= 0} {
+    if {$outside == [llength $seriesValues] - 1} {
+        set message "[dict get $options column] is still outside [format %.6g $low] to [format %.6g $high] at the end of the record"
+        if {$unsettled eq "error"} {
+            error $message
+        }
+        puts stderr "settle: $message; the time printed is the record's length after -start, a lower bound"
+        set settle [expr {($last - $start) * 1e6}]
+    } elseif {$outside >= 0} {
         set va [lindex $seriesValues $outside]
         set vb [lindex $seriesValues $outside+1]
         set ta [lindex $seriesTimes $outside]

@@ -100,6 +100,16 @@ test settle-2.1 {still outside the band at the end} -body {
     refused [measure settle [file join $cases settle_unsettled.dat] {*}$band -final 1.2] {*still outside*}
 } -result {1 {} 1}
 
+test settle-2.3 {still outside the band at the end, printed as a lower bound} -body {
+    set result [measure settle [file join $cases settle_unsettled.dat] {*}$band -final 1.2 -unsettled bound]
+    list [dict get $result code] [within [figure $result settle_us] 40.0 1e-9] \
+        [string match {*lower bound*} [dict get $result stderr]]
+} -result {0 ok 1}
+
+test settle-2.4 {an unknown -unsettled choice} -body {
+    refused [measure settle [file join $cases settle_unsettled.dat] {*}$band -final 1.2 -unsettled skip] {*error or bound*}
+} -result {1 {} 1}
+
 test settle-2.2 {start after the record} -body {
     refused [measure settle [file join $cases settle_low_high.dat] -column v(out) -start 60e-6 -band 0.01] {*outside the record*}
 } -result {1 {} 1}

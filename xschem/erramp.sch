@@ -41,6 +41,7 @@ C {lab_pin.sym} 300 -40 0 0 {name=l12 lab=VBP}
 C {lab_pin.sym} 300 -20 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 300 0 0 0 {name=l14 lab=RDY}
 C {lab_pin.sym} 300 20 0 0 {name=l15 lab=V1}
+C {lab_pin.sym} 300 40 0 0 {name=l19 lab=ENB}
 C {lab_pin.sym} 500 -20 0 1 {name=l16 lab=PG}
 C {lab_pin.sym} 500 20 0 1 {name=l17 lab=VOUT}
 C {lab_pin.sym} 500 60 0 1 {name=l18 lab=ISNS2}

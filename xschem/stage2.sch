@@ -23,9 +23,12 @@ a fast rise couples into d2 and Msr2 pulls p2, so
 Mo lifts PG; both diodes idle at 0.1 uA} 1500 -560 0 0 0.2 0.2 {}
 T {V1 lower clamp: Mcl holds V1 where a copy of Mi
 carries 0.12 uA, so Mi never cuts off and the loop
-does not wind up on a dip or in start-up; Mcl takes
-its drain from RDY, because gcl discharges slowly
-after EN falls and would leak VIN into V1} 1500 120 0 0 0.2 0.2 {}
+does not wind up on a dip or in start-up. Its current
+comes from VIN through Mcs, which ENB opens after EN
+falls, as gcl discharges slowly and would leak VIN into
+V1. The clamp once drew from RDY: an output pulled low
+made it sink stage 1's tail, RDY sagged and the soft
+start began again (overload, ss_cold)} 1500 60 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -480 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=VBP}
@@ -35,6 +38,7 @@ C {ipin.sym} -400 -330 0 0 {name=p6 lab=V1}
 C {opin.sym} -400 -300 0 0 {name=p7 lab=PG}
 C {iopin.sym} -400 -270 0 0 {name=p8 lab=VOUT}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=ISNS2}
+C {ipin.sym} -400 -210 0 0 {name=p10 lab=ENB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=Mi l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=p2}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=V1}
@@ -144,7 +148,12 @@ C {lab_pin.sym} 1480 550 0 0 {name=l78 lab=mcl}
 C {lab_pin.sym} 1520 580 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1520 550 0 1 {name=l80 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 400 0 0 {name=Mcl l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 370 0 1 {name=l81 lab=RDY}
+C {lab_pin.sym} 1720 370 0 1 {name=l81 lab=cl}
 C {lab_pin.sym} 1680 400 0 0 {name=l82 lab=gcl}
 C {lab_pin.sym} 1720 430 0 1 {name=l83 lab=V1}
 C {lab_pin.sym} 1720 400 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 250 0 0 {name=Mcs l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 220 0 1 {name=l90 lab=VIN}
+C {lab_pin.sym} 1680 250 0 0 {name=l91 lab=ENB}
+C {lab_pin.sym} 1720 280 0 1 {name=l92 lab=cl}
+C {lab_pin.sym} 1720 250 0 1 {name=l93 lab=VIN}

@@ -17,6 +17,7 @@ L 7 -100 -40 -80 -40 {}
 L 7 -100 -20 -80 -20 {}
 L 7 -100 0 -80 0 {}
 L 7 -100 20 -80 20 {}
+L 7 -100 40 -80 40 {}
 L 7 80 -20 100 -20 {}
 L 7 80 20 100 20 {}
 L 7 80 60 100 60 {}
@@ -29,5 +30,6 @@ B 5 -102.5 17.5 -97.5 22.5 {name=V1 dir=in}
 B 5 97.5 -22.5 102.5 -17.5 {name=PG dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=VOUT dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=ISNS2 dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=ENB dir=in}
 T {@symname} -40 -120 0 0 0.3 0.3 {}
 T {@name} -40 105 0 0 0.2 0.2 {}
