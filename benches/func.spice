@@ -1,9 +1,10 @@
 icereg main function with switching logic on the output
 .param vdd=1.65 iload=5m cdom=1n icells=2u ipulse=2.5m
-.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 trtol=1
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 trtol=1 rshunt=1e12
 * The run stops with a time step too small at some corners, in start-up or at a clock
 * edge, with the default tolerances. These are the settings with which every corner ran
-* through. The note "Function benches stopped in the transient" lists what else was tried.
+* through; the 1e12 ohm shunt on every node was added when ss_hot stopped at the first
+* domain pulse. The note "Function benches stopped in the transient" lists what else was tried.
 
 .include spice/icereg.spice
 .include benches/domain.spice

@@ -144,8 +144,8 @@ the final sign-off run named in the README (schematic, with erramp extracted).
      - medium
      - PG is held at VIN until RDY, start-up help while the ramp runs, and a
        lower clamp on V1 so that the loop keeps control (failure note "Start-up
-       ran ahead of the ramp"). VOUT still runs up to 170 mV ahead at 5 mA at
-       the slow corners.
+       ran ahead of the ramp"). VOUT still runs up to 168 mV ahead at 5 mA and
+       1 nF at ss_hot; four recorded sets of attempts have not closed it.
      - own row startup_ramp (at most 100 mV), pending with its worst figure;
        startup rows at 0 and 1 nF
    * - R2
@@ -177,9 +177,9 @@ the final sign-off run named in the README (schematic, with erramp extracted).
      - Butterworth capacitors for 1 nF at the first cut's floors came to 160
        to 245 pF.
      - high
-     - Floors cut to 0.5 uA in stage 1 and about 2.6 uA in stage 2. The rule
-       still asks 116 pF (failure note "Butterworth capacitors over the
-       budget"); 43 pF are drawn and the loop bench judges them.
+     - Floors cut to 0.75 uA in stage 1 and about 2.6 uA in stage 2. The rule
+       still asks 114 pF (failure note "Butterworth capacitors over the
+       budget"); 38.8 pF are drawn and the loop bench judges them.
      - phase_margin and stability_noload; erramp's drawn area
    * - D2
      - At 0.1 mA the light-load loop cannot settle in 20 us.

@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {error amplifier: gm1, gm2, their feedforward copies, Cm1 and Cm2} -200 -480 0 0 0.4 0.4 {}
-T {Butterworth sizing at the no-load floor, ss_hot, CL = COUT 23.8 pF (slow cmim) + domain 1 nF = 1.024 nF,
-gm from the loop bench's operating point: gm1 = 8.1 uS, gm2 = 36.8 uS, gm3 = 0.93 mS (53 uA in the pass device)
-Cm1 = 4 (gm1/gm3) CL = 35 pF and Cm2 = 2 (gm2/gm3) CL = 81 pF would take 116 pF, twice the 60 pF budget.
-We draw Cm1 = 15 and Cm2 = 14 units of 30 x 30 um (22.4 and 20.9 pF at the slow corner, 43 pF in all):
+T {Butterworth sizing at the no-load floor, ss_hot, CL = COUT 23.8 pF (slow cmim) + domain 1 nF = 1.024 nF.
+gm1 = 7.37 uS (ampgm, erramp extracted), gm2 = 37.1 uS and gm3 = 0.93 mS at 53 uA in the pass device
+(operating point of the loop bench, no load, 1 nF):
+Cm1 = 4 (gm1/gm3) CL = 32 pF and Cm2 = 2 (gm2/gm3) CL = 81 pF would take 114 pF, twice the 60 pF budget.
+We draw Cm1 = 12 and Cm2 = 14 units of 30 x 30 um (17.9 and 20.9 pF at the slow corner, 38.8 pF in all):
 gmf2 and the replica bias keep the non-dominant poles far enough out that the loop bench gives at least
-59 deg at every load, corner and domain end with these, and 20 kHz crossing at the floor at ss_cold.
-Cm2 is eight times the pass gate's 2.7 pF at 5 mA.} -200 -420 0 0 0.2 0.2 {}
+55 deg at every load, corner and domain end with these, and a 34 kHz crossing at the floor at ss_cold.
+Cm2 is eight times the pass gate's 2.7 pF at 5 mA.} -200 -450 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=VBP}

@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {gm1 and gmf1: symmetrical OTA, one pair, two crossed 1:1 outputs, tail from the replica} 0 -620 0 0 0.4 0.4 {}
-T {fixed floor 0.5 uA, half a bias unit; the pass
-replica adds I_pass/200 through ISNS1} 100 -560 0 0 0.2 0.2 {}
+T {fixed floor 0.75 uA, 3/4 against the bias unit's 2/2: half a unit left
+start-up at ss_cold 19.4 us from settled, a whole unit put gm1 at 15.5 uS
+at ff_cold (erramp's row, at most 14); the pass replica adds I_pass/200
+through ISNS1} 100 -560 0 0 0.2 0.2 {}
 T {pair 40 um2 each for about 1 mV sigma at the input;
 W/L 40 keeps it in weak inversion up to the 5 mA
 tail, so ISNS1 stays below VIN at ss_cold and 1.5 V;

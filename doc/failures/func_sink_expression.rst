@@ -56,3 +56,11 @@ dB). The circuit is unchanged. These settings are what made the present
 netlists run, not a cure, so a change to any block can bring the stop back.
 func prints no figure when its transient stops before 33 us, and functt's
 tone script fails when the record ends before its window does.
+
+With erramp drawn and extracted and the V1 clamp fed from VIN, func stopped again at
+ss_hot with 1 nF, at 16.07 us, on the rising edge of the eighth domain pulse ("timestep
+too small", node vin; sign-off run of this revision). A 1e12 ohm shunt on every node,
+as functt has, let it run through at all four corners, with the output within 8.5 to
+9.2 mV of 1.2 V (copies of the sign-off's func decks with the option added, scratch
+runs, not kept). gmin=1e-11, a 1 ns largest step or reltol=5e-5 each also ran through
+at ss_hot; maxord=2 did not.

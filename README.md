@@ -20,7 +20,11 @@ Every device on a node tied to VIN is sg13_hv.
 
 gmf1 (from FB) and gmf2 (from V1) feed forward onto VOUT and cancel the right-half-plane zeros
 of the nested Miller loop, so each is taken from the devices of the path it matches. erramp
-holds stage1, stage2, Cm1 and Cm2.
+holds stage1, stage2, Cm1 and Cm2, and is the one block drawn so far. Two 1:N replicas among
+the pass device's fingers make the stages' bias follow the load: ISNS1 (I_pass/200) feeds
+stage 1's tail and ISNS2 (I_pass/333) a limited sink on PG in stage 2, each above a small fixed
+floor. bleed holds the pass floor of 50 uA with the divider and gives the start-up help while
+the soft start runs; ilimit lifts PG once a 1:1000 replica passes 20 bias units.
 
 ## Pins
 
@@ -36,45 +40,96 @@ With EN low every bias current is off, PG is held at VIN and VREFF is discharged
 output floats and the supply current is leakage. When EN rises the bias starts, and once RDY
 shows its current is up VREFF ramps and VOUT follows at twice VREFF.
 
+## The domain
+
+icereg supplies a logic domain that brings 0 to 1 nF of its own capacitance to VOUT (quiet
+gates, wells, decoupling), on top of COUT; every row that depends on the load's capacitance
+holds at both ends of that window. A domain drawing I at clock f moves I/f of charge each
+cycle, and within the cycle that charge comes from the domain's capacitance alone, so the
+per-cycle droop is I/(f·C_dom): the nominal domain's 2.5 mA of pulses at 100 MHz into 1 nF
+is 25 mV, and a domain team checks its own clock and decoupling against this formula.
+
 ## Results
 
-| Row | Limit | Worst | At | From | Status |
-|---|---|---|---|---|---|
-| dc_error | at most 36 mV | 13.60 mV | ss_cold, 1.5 V, mismatch sample 17 of 30 | schematic | met |
-| phase_margin | at least 45 deg | 61.6 deg | ff_cold, 0.1 mA | schematic | met |
-| psrr_10k | at least 40 dB | 46.1 dB | ss_hot, 5 mA | schematic | met |
-| dropout | at most 250 mV | 106.8 mV | ss_hot, 5 mA | schematic | met |
-| undershoot | at most 150 mV | 52.9 mV | ss_cold | schematic | met |
-| startup_settle | at most 20 us | 11.04 us | ss_cold, 5 mA | schematic | met |
-| startup_peak | at most 1.32 V | 1.201 V | ss_hot, 0.1 mA | schematic | met |
-| iq | at most 100 uA | 79.6 uA | tt, 1.8 V | schematic | met |
-| psrr_100k (stretch) | at least 25 dB | 39.9 dB | ss_cold, 5 mA | schematic | met |
-| function_tt | at least 40 dB | 49.4 dB | tt | schematic | met |
-| function | at most 60 mV | 3.77 mV | ff_cold | schematic | met |
-| stability_noload | at least 45 deg | 58.6 deg | ff_cold, no load | schematic | met |
-| bias_startup | at most 5 us | 0.238 us | ss_cold | schematic | met |
-| model_match | at most 3 dB | none | | model not built | pending |
-| gmf1_ratio (own) | 0.9 to 1.1 | 1.004 | ff_cold | schematic | met |
-| gmf2_ratio (own) | 0.9 to 1.1 | 1.083 | ss_cold | schematic | met |
-| ioff_ua (own) | at most 1 uA | 0.014 uA | ss_hot | schematic | met |
-| iref_off_na (own) | at most 10 nA | 0.0023 nA | ss_hot | schematic | met |
-| stability_domain (own) | at least 45 deg | -75.0 deg | ff_cold, 417 pF, no load | schematic | unmet, pending |
+Sign-off run of this revision (`signoff run signoff/icereg.toml -j 6`, about 35 minutes, most
+of it functt): every locked row at the corners tt, ss_hot, ss_cold and ff_cold, at 0 and
+1 nF where the lock says so, dc_error over 30 mismatch samples at 1.5 and 1.8 V. erramp
+runs from its extracted layout (devices and wire capacitance, no wire resistance); bias,
+ssref, pass, bleed, ilimit, fbdiv and cout are not drawn and run from their schematics.
+"Netlist" says which: "erramp extracted" marks the rows whose figure comes from a bench
+that simulates the whole regulator, which is every row except bias_startup (the bias block
+alone) and the two gmf ratios (stage1 and stage2 from their schematics). The Target column is the
+architecture's budget, which is what we aim at; the limit is the specification's.
 
-Every figure above comes from the schematics (no block is drawn yet) in the sign-off run
-full3 (`signoff run signoff/icereg.toml -j 7`, 12.2 minutes), the worst over the corners tt,
-ss_hot, ss_cold and ff_cold and over each row's load and supply points. stability_domain is
-an own row that puts 417 pF on VOUT, the capacitance that a domain drawing 5 mA at 10 MHz
-switches each cycle. It fails, and it stays on the pending list until the loop is resized
-for it (see the design review, case S1). In this revision the loop is stable with no load up
-to about 50 pF of domain capacitance at tt (50.7 deg at 50 pF, 38.9 deg at 60 pF, loop
-bench, schematic, run cdom_tt), so this revision can supply only a domain that brings at
-most that much.
+| Row | Limit | Target | Worst | At | Netlist | Status |
+|---|---|---|---|---|---|---|
+| dc_error | at most 36 mV | at most 28 mV | 8.13 mV | ss_hot, 1.8 V, sample 7 of 30 | erramp extracted | met |
+| phase_margin | at least 45 deg | at least 55 deg | 55.0 deg | ff_cold, 1 mA, 0 nF | erramp extracted | met |
+| psrr_10k | at least 40 dB | at least 46 dB | 46.5 dB | ss_hot, 5 mA, 0 nF | erramp extracted | met |
+| dropout | at most 250 mV | at most 200 mV | 97.7 mV | ss_cold, 5 mA | erramp extracted | met |
+| undershoot | at most 150 mV | at most 120 mV | 120.6 mV | ss_hot, 1 nF | erramp extracted | met (0.6 mV over target) |
+| startup_settle | at most 20 us | at most 15 us | 15.8 us | ss_hot, 0.1 mA, 0 nF | erramp extracted | met (over target) |
+| startup_peak | at most 1.32 V | at most 1.26 V | 1.292 V | ss_hot, 0.1 mA, 1 nF | erramp extracted | met (over target) |
+| iq | at most 100 uA | at most 90 uA | 68.4 uA | tt, 1.8 V | erramp extracted | met |
+| psrr_100k (stretch) | at least 25 dB | at least 28 dB | 27.3 dB | ss_hot, 5 mA, 0 nF | erramp extracted | met (under target) |
+| function_tt | at least 40 dB | | 48.4 dB | tt, nominal domain | erramp extracted | met |
+| function | at most 60 mV | | 9.21 mV | ss_cold, nominal domain | erramp extracted | met |
+| stability_noload | at least 45 deg | at least 55 deg | 62.0 deg | ff_cold, no load, 1 nF | erramp extracted | met |
+| bias_startup | at most 5 us | at most 3 us | 0.238 us | ss_cold | schematic | met |
+| model_match | at most 3 dB | | none | | | pending: the model is not built |
+| gmf1_ratio (own) | 0.9 to 1.1 | | 0.981 | ss_hot, 5 mA bias point | schematic of stage1 | met |
+| gmf2_ratio (own) | 0.9 to 1.1 | | 1.041 | ss_cold, light-load bias point | schematic of stage2 | met |
+| replica_loop (own) | at most -6 dB | | -13.4 dB | ff_cold, 5 mA, 1 nF | erramp extracted | met |
+| overload_recovery (own) | at most 20 us | | 15.6 us | ss_cold, 1 nF | erramp extracted | met |
+| overload_peak (own) | at most 1.32 V | | 1.256 V | ss_cold, 1 nF | erramp extracted | met |
+| startup_ramp (own) | at most 100 mV | at most 100 mV | 168.4 mV | ss_hot, 5 mA, 1 nF | erramp extracted | missed, pending |
+| ioff_ua (own) | at most 1 uA | at most 1 uA | 0.477 uA | ss_hot | erramp extracted | met |
+| iref_off_na (own) | at most 10 nA | | 0.0023 nA | ss_hot | erramp extracted | met |
 
-The EN-low operating point of ldstep, startup, iq and func converges only
-through ngspice's transient fallback at some corners (mostly the cold ones,
-and ldstep at tt), and sign-off notes this. In every one of those runs of
-full3 the log shows the off state: VOUT within 0.2 mV of 0 V, and PG and VBP
-at VIN.
+In the sign-off run, func stopped at ss_hot with a time step too small on a domain pulse
+edge and gave no figure there; with a 1e12 ohm shunt on every node added to its options it
+ran through at all four corners (`signoff sim signoff/icereg.toml func --corner
+tt,ss_hot,ss_cold,ff_cold`, erramp extracted), and the function row above is from that run:
+8.49 to 9.21 mV, with the shares' means printed as 2.5 mA of pulses, 2.498 mA of steady sink
+and 1.6 to 1.8 uA in the kit cells. The CI run repeats it.
+
+The loop crossing and margin at every point of the loop bench, same run:
+
+| Corner | No load | 0.1 mA | 1 mA | 5 mA |
+|---|---|---|---|---|
+| tt | 51 to 54 kHz, 66.0 deg | 72 to 74 kHz, 62.9 deg | 199 to 206 kHz, 56.9 deg | 537 to 566 kHz, 58.3 deg |
+| ss_hot | 43 to 46 kHz, 67.8 deg | 57 to 59 kHz, 65.3 deg | 148 to 152 kHz, 57.7 deg | 378 to 392 kHz, 55.9 deg |
+| ss_cold | 34 to 36 kHz, 64.0 deg | 57 to 59 kHz, 59.4 deg | 188 to 195 kHz, 57.8 deg | 420 to 434 kHz, 62.2 deg |
+| ff_cold | 71 to 76 kHz, 62.0 deg | 98 to 103 kHz, 59.5 deg | 267 to 280 kHz, 55.0 deg | 719 to 768 kHz, 57.0 deg |
+
+Each cell gives the crossing at 0 nF and at 1 nF and the lower of the two margins. The
+budget's crossings hold: 35.7 kHz at the floor and 434 kHz at 5 mA with 1 nF at ss_cold
+(targets at least 20 and 150 kHz).
+
+erramp's own configuration (`signoff run signoff/erramp.toml`, kind analog, on the drawn
+layout) passes: DRC clean, LVS against the schematic, wire capacitance extracted, the row
+gm1 at 7.37 uS (ss_hot), 9.90 uS (tt) and 12.63 uS (ff_cold) against 4 to 14 uS, the planted
+layout fault caught by LVS, and an area of 61811 um2 (about 250 by 250 um). The own
+measure of the kit rules LU.b and wide-metal spacing on the same layout (`make kitrules`)
+gives 17.05 um as the farthest N+ point from a substrate tie (at most 20 um), 0.5 um
+between wide Metal2 to Metal5 lines (at least 0.24 um) and 0.6 um where width and run pass
+10 um (at least 0.6 um); no Metal1 or TopMetal2 pair falls under its rule.
+
+The no-ripple functt run, recorded once outside CI (`signoff sim signoff/icereg.toml functt
+--corner tt --at ripple=0`, erramp extracted): with the nominal domain switching and no
+ripple on the supply, the output's 10 kHz bin holds 0.96 uV (below 0.05 mV), so the window
+holds no switch-on; with 50 mV of ripple the output's bin holds 190 uV (48.4 dB).
+
+The crossings (slow and cold, fast and hot at low supply, and each device corner against
+the other passives' corner) are run by `make crossings` outside CI; its record, Crossings,
+is in doc/. Three cases miss there and are listed as pending: startup_settle at ff_wcs
+(23.1 us), startup_peak at ss_bcs (1.327 V), and the own overload_peak at ff_hot_low and
+ss_bcs (1.50 V and 1.49 V).
+
+Many benches reach their enabled operating point only through ngspice's transient
+fallback (optran from power-up), and sign-off notes this for dcerr, loop, psrr, dropout,
+ldstep, startup, func, overload and iq; each of those decks prints VOUT and the supply
+current of the point it reached, and the figures above come from points at 1.2 V.
 
 The function benches need their own simulator tolerances to run through
 (the note "Function benches stopped in the transient" tells why and what
@@ -84,13 +139,15 @@ was tried), so a change to any block can stop them again.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics: bias, ssref, stage1, stage2, erramp, pass, fbdiv, cout |
-| spice/ | the hand-written top level (icereg, and icereg_open with FBDIV and FB apart for loop injection) |
-| benches/ | one plain ngspice deck per bench, and the kit logic cells of the function benches |
-| measure/ | Tcl scripts for the figures a deck can't measure itself (loop gain, settling, one tone) |
-| tests/ | tcltest tests of the measurement scripts, with their generated inputs in tests/cases |
-| signoff/ | the sign-off configuration, the locked copy of the specification's rows, the pending list |
-| doc/ | the design review and the notes on design failures |
+| xschem/ | leaf cells as xschem schematics: bias, ssref, stage1, stage2, erramp, pass, bleed, ilimit, fbdiv, cout |
+| spice/ | the hand-written top level (icereg; icereg_open with FBDIV and FB apart for loop injection; icereg_replica with the ISNS2 path apart) |
+| benches/ | one plain ngspice deck per bench, erramp's block bench, and the kit logic cells of the function benches |
+| layout/ | erramp's layout as one Magic Tcl script from the kit's device generators, and the script that draws its picture |
+| measure/ | Tcl scripts for the figures a deck can't measure itself (loop gain, settling, one tone) and the own measure of the kit rules LU.b and wide-metal spacing |
+| tests/ | tcltest tests of the measurement scripts (inputs generated in tests/cases, small layouts built inside the kit-rule test) and the planted faults as patches |
+| signoff/ | the sign-off configurations (icereg, kind models; erramp, kind analog), the locked copy of the specification's rows, the pending list |
+| crossings/ | the crossing corners and the script behind `make crossings` |
+| doc/ | the design review, the notes on design failures, the crossings record and the layout picture |
 
 ## Tools
 
@@ -99,18 +156,27 @@ was tried), so a change to any block can stop them again.
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every bench, with the kit's OSDI models |
 | xschem | netlists of the leaf cells |
+| Magic 8.3 | draws erramp from layout/erramp.tcl; signoff uses it for DRC and extraction |
+| Netgen | LVS of erramp, run by signoff |
+| KLayout (Python module, $PYTHON_EXE) | the layout picture in doc/ |
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | GNU make | builds and runs everything |
-| IHP SG13G2 kit | under PDK_ROOT (ihp-sg13g2), models, xschem symbols and standard cells |
+| IHP SG13G2 kit | under PDK_ROOT (ihp-sg13g2), models, xschem symbols, Magic technology and standard cells |
 
-`.ci/install` installs make, Tcl, xschem, ngspice and git from Debian's packages where they
-are missing, and stops if signoff or the kit is not present.
+`.ci/install` installs make, Tcl, xschem, ngspice, Magic, Netgen, KLayout and git from
+Debian's packages where they are missing, and stops if signoff or the kit is not present.
 
 ## Commands
 
-    make bench    # the main job: every bench at typical, figures printed
-    make test     # the test command: netlists, Tcl tests, signoff run, the pending list
+    make bench        # the main job: every bench at typical with the nominal domain, figures printed
+    make test         # the test command: netlists, layout, kit rules, Tcl tests, signoff run, the pending list
+    make signoff      # signoff run on each configuration, then the pending list
+    make layout       # erramp's GDS from its Magic script, in build/layout
+    make kitrules     # the own measure of LU.b and wide-metal spacing on the drawn erramp
+    make crossings    # each block's shortest bench at the crossings, outside CI; writes the record in doc/
+    make doc/erramp_layout.png   # the layout picture, with $PYTHON_EXE's klayout module
 
 `make test` ends with a line `N passed, N failed` that counts its steps. `signoff run` ends
 with SIGNOFF OPEN while rows of the specification are still unmet, each of them listed in
-signoff/pending with its reason; that list is printed at the end of every run.
+signoff/pending with its reason; that list is printed at the end of every run. Only SIGNOFF
+PASS is signed off.
