@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dcerr loop psrr dropout ldstep startup iq biasup ffratio replica overload func functt
 
-.PHONY: all deps netlists layout kitrules tcltest bench test signoff crossings clean
+.PHONY: all deps netlists layout kitrules tcltest bench test signoff crossings plots records clean
 
 all: netlists
 
@@ -77,6 +77,26 @@ test: deps
 # each block's shortest bench at the crossings, outside CI; the record is doc/crossings.rst
 crossings: netlists layout
 	bash crossings/run.sh
+
+# datasheet plots from typical runs, outside CI; each bench runs into its own folder under build/plots
+# A missed row also makes signoff sim exit 1, and open rows must not stop the plots, so a bench's
+# status only warns here. The plot script fails on any data file that a run did not write.
+PLOTS_SIM := signoff sim signoff/icereg.toml
+PLOTS_WARN = || echo "plots: signoff sim $(1) exited non-zero, a row was missed or a run failed (see above)"
+
+plots: netlists layout
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed, run apt-get install gnuplot-nox" >&2; exit 1; }
+	rm -rf $(addprefix build/plots/,loop psrr ldstep startup dropout gnuplot)
+	$(PLOTS_SIM) loop --corner tt --at iload=1e-4,5e-3 --at cdom=0,1e-9 --out build/plots/loop $(call PLOTS_WARN,loop)
+	$(PLOTS_SIM) psrr --corner tt --at iload=1e-4,5e-3 --at cdom=0,1e-9 --out build/plots/psrr $(call PLOTS_WARN,psrr)
+	$(PLOTS_SIM) ldstep --corner tt --at cdom=0,1e-9 --out build/plots/ldstep $(call PLOTS_WARN,ldstep)
+	$(PLOTS_SIM) startup --corner tt --at iload=1e-4,5e-3 --at cdom=1e-9 --out build/plots/startup $(call PLOTS_WARN,startup)
+	$(PLOTS_SIM) dropout --corner tt --at iload=5e-3 --out build/plots/dropout $(call PLOTS_WARN,dropout)
+	tclsh doc/plots/plots.tcl build/plots doc
+
+# long rejection sweeps and load profiles on the model, outside CI; the record is doc/records.rst
+records: netlists layout
+	tclsh records/run.tcl
 
 clean:
 	rm -rf build

@@ -24,6 +24,8 @@ Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * Newton iterations from zero often miss this operating point, so the fallback is a
 * transient from power-up that runs long enough for the soft start and its help to end.
 optran 1 1 1 100n 200u 0
@@ -31,6 +33,9 @@ save vout vin vsupply#branch
 
 * supply swept down from its nominal value
 dc vsupply $&vdd_start 1.0 -2m
+let input = v(vin)
+let output = v(vout)
+wrdata dropout.dat input output
 let vout_v = v(vout)[0]
 let iin_ma = -i(vsupply)[0]*1e3
 print vout_v iin_ma

@@ -23,11 +23,15 @@ Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * Newton iterations from zero often miss this operating point, so the fallback is a
 * transient from power-up that runs long enough for the soft start and its help to end.
 optran 1 1 1 100n 200u 0
 save vout vin vsupply#branch
 tran 10n 70u 0 10n
+let output = v(vout)
+wrdata ldstep.dat output
 
 * settled state before the step
 meas tran m_settled avg v(vout) from=22u to=25u

@@ -22,6 +22,8 @@ Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * Newton iterations from zero often miss this operating point, so the fallback is a
 * transient from power-up that runs long enough for the soft start and its help to end.
 optran 1 1 1 100n 200u 0
@@ -59,6 +61,7 @@ if op1.working = 1
   let v1_10k_db = m_v110k
   let tail_10k_db = m_tail10k
   print psrr_10k_db psrr_100k_db vreff_10k_db v1_10k_db tail_10k_db
+  wrdata psrr.dat out_db
 end
 .endc
 

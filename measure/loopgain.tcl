@@ -2,11 +2,8 @@
 
 source [file join [file dirname [info script]] records.tcl]
 
-proc main {arguments} {
-    if {[llength $arguments] != 1} {
-        error "usage: tclsh loopgain.tcl FILE"
-    }
-    set data [readWrdata [lindex $arguments 0]]
+# T = (Tv Ti - 1)/(Tv + Ti + 2) at every frequency, as ln|T| and unwrapped phase in degrees
+proc loopGain {data} {
     set frequencies [column $data 0]
     set tvList [complexColumn $data tv]
     set tiList [complexColumn $data ti]
@@ -57,6 +54,20 @@ proc main {arguments} {
         lappend phase [expr {[lindex $phase end] + $step}]
     }
 
+    return [dict create frequency $frequencies logFrequency $logFrequency \
+        logMagnitude $logMagnitude phase $phase]
+}
+
+proc main {arguments} {
+    if {[llength $arguments] != 1} {
+        error "usage: tclsh loopgain.tcl FILE"
+    }
+    set gain [loopGain [readWrdata [lindex $arguments 0]]]
+    set logFrequency [dict get $gain logFrequency]
+    set logMagnitude [dict get $gain logMagnitude]
+    set phase [dict get $gain phase]
+    set count [llength $phase]
+
     # unity crossings, worst margin
     if {[lindex $logMagnitude 0] < 0.0} {
         error "|T| is below 1 at the lowest frequency"
@@ -105,4 +116,7 @@ proc main {arguments} {
     return $lines
 }
 
-runMain loopgain $argv
+# Sourced by the plot script for loopGain, so main runs only when called as a script.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    runMain loopgain $argv
+}

@@ -1,0 +1,179 @@
+// icereg behavioural model: three-stage nested Gm-C regulator with load-following bias
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module icereg_model(vin, vout, vss, vref, en);
+    inout vin, vout, vss, vref, en;
+    electrical vin, vout, vss, vref, en;
+    electrical vreff, fb, v1, pg, mirror, boost;
+
+    // operating point of the block runs at full load
+    parameter real vinq = 1.65;
+    parameter real voutq = 1.2;
+    parameter real v1q = 0.8;
+    parameter real pgq = 0.8;
+    parameter real ipq = 5e-3;
+
+    // soft-start filter and the pair's gate coupling
+    parameter real gss = 7e-6;
+    parameter real crr = 10e-12;
+    parameter real crin = 0;
+    parameter real crfb = 0;
+    parameter real crpg = 0;
+    parameter real cff = 0;
+    parameter real cfin = 0;
+    parameter real cfr = 0;
+    parameter real cfpg = 0;
+
+    // divider
+    parameter real rtop = 100e3 from (0:inf);
+    parameter real rbot = 100e3 from (0:inf);
+
+    // stage 1: gm1 and its current limit at the two bias points, ipa and ipb
+    parameter real ipa = 1e-4 from (0:inf);
+    parameter real ipb = 5e-3 from (0:inf);
+    parameter real gm1a = 10e-6 from (0:inf);
+    parameter real gm1b = 100e-6 from (0:inf);
+    parameter real tau1a = 0 from [0:inf);
+    parameter real tau1b = 0 from [0:inf);
+    parameter real i1upa = 1e-6 from (0:inf);
+    parameter real i1upb = 10e-6 from (0:inf);
+    parameter real i1dna = 1e-6 from (0:inf);
+    parameter real i1dnb = 10e-6 from (0:inf);
+    parameter real vosa = 0;
+    parameter real go1 = 0;
+    parameter real a1 = 0;
+    parameter real g1in = 0;
+    parameter real c1in = 0;
+    parameter real c1pg = 0;
+    parameter real c1 = 1e-12;
+    parameter real cm1 = 20e-12;
+
+    // stage 2: the input device as an EKV curve, the adaptive sink as the replica's, Cm2
+    parameter real is2 = 1e-6 from (0:inf);
+    parameter real vt2 = 0.6;
+    parameter real vs2 = 0.05 from (0:inf);
+    parameter real isink0 = 1e-6;
+    parameter real is4 = 1e-6 from (0:inf);
+    parameter real vt4 = 0.5;
+    parameter real vs4 = 0.05 from (0:inf);
+    parameter real go2 = 0;
+    parameter real g2in = 0;
+    parameter real c2in = 0;
+    parameter real cpg = 1e-12;
+    parameter real cm2 = 20e-12;
+    parameter real cboost = 0;
+    parameter real tauboost = 0 from [0:inf);
+
+    // pass device as an EKV curve in Vsg, with its output conductance
+    parameter real is3 = 1e-3 from (0:inf);
+    parameter real vt3 = 0.5;
+    parameter real vs3 = 0.05 from (0:inf);
+    parameter real lambda3 = 0.5;
+
+    // feedforward copies and the output node
+    parameter real kf1 = 1;
+    parameter real kf2 = 1;
+    parameter real ifloor = 50e-6;
+    parameter real gout = 0;
+    parameter real g3in = 0;
+    parameter real c3in = 0;
+    parameter real cout = 60e-12;
+
+    // supply current of bias and stages, fixed part and share of the pass current
+    parameter real iq0 = 20e-6;
+    parameter real kq = 0;
+
+    real igate, ip, share, gm1, tau1, i1up, i1down, light, vd, i1, isrc, isink, enable;
+
+    // EKV interpolation between weak and strong inversion, normalised to the specific current
+    analog function real ekv;
+        input x;
+        real x, s;
+        begin
+            s = (x > 60) ? x/2 : ln(1 + exp(x/2));
+            ekv = s*s;
+        end
+    endfunction
+
+    // smooth floor at a fraction of the light-load value
+    analog function real floored;
+        input value, least;
+        real value, least;
+        begin
+            floored = 0.5*(value + sqrt(value*value + least*least));
+        end
+    endfunction
+
+    analog begin
+        enable = 0.5*(1 + tanh((V(en, vss) - 0.65)/0.05));
+
+        // pass device; its replicas carry the gate-set current igate, with no share of the
+        // main device's output conductance, since their drains are not on VOUT
+        igate = enable*is3*ekv((V(vin, pg) - vt3)/vs3);
+        ip = igate*(1 + lambda3*(V(vin, vout) - (vinq - voutq)));
+        I(vin, vout) <+ ip;
+
+        // bias that follows the pass current through the replicas
+        share = (igate - ipa)/(ipb - ipa);
+        gm1 = floored(gm1a + (gm1b - gm1a)*share, 0.5*gm1a);
+        i1up = floored(i1upa + (i1upb - i1upa)*share, 0.5*i1upa);
+        i1down = floored(i1dna + (i1dnb - i1dna)*share, 0.5*i1dna);
+
+        // the stage-1 mirror pole moves with the tail current
+        tau1 = 1/floored(1/(tau1a + 1e-12) + (1/(tau1b + 1e-12) - 1/(tau1a + 1e-12))*share, 0.5/(tau1a + 1e-12));
+        isink = isink0 + enable*is4*ekv((V(vin, pg) - vt4)/vs4);
+
+        // reference filter
+        I(vref, vreff) <+ gss*V(vref, vreff);
+        I(vreff, vss) <+ crr*ddt(V(vreff, vss)) + crin*ddt(V(vin, vss)) + crfb*ddt(V(fb, vss));
+
+        // The pair's tail moves with the replica current, so the gates see Vsg as well as VIN.
+        I(vreff, vss) <+ crpg*ddt(V(pg, vss));
+
+        // divider and the pair's gate at FB
+        I(vout, fb) <+ V(vout, fb)/rtop;
+        I(fb, vss) <+ V(fb, vss)/rbot + cff*ddt(V(fb, vss)) + cfin*ddt(V(vin, vss)) + cfr*ddt(V(vreff, vss));
+        I(fb, vss) <+ cfpg*ddt(V(pg, vss));
+
+        // Stage 1: FB against VREFF into V1, limited by the tail current. The mirror node holds
+        // the output current as a voltage across 1 ohm, behind the mirrors' pole.
+        // Systematic offset: the replicas' current shifts the pair's balance with load. It is
+        // taken at light load and fades to zero, with zero slope, at full load.
+        light = (igate < ipb) ? (ipb - igate)/(ipb - ipa) : 0;
+        vd = V(fb, vreff) - vosa*light*light;
+        if (vd > 0)
+            i1 = i1up*tanh(gm1*vd/i1up);
+        else
+            i1 = i1down*tanh(gm1*vd/i1down);
+        I(mirror, vss) <+ V(mirror, vss) - i1 + tau1*ddt(V(mirror, vss));
+        I(vss, v1) <+ V(mirror, vss);
+        I(v1, vss) <+ go1*(V(v1, vss) - v1q) + a1*(igate - ipq) + g1in*(V(vin, vss) - vinq);
+        I(v1, vss) <+ c1in*ddt(V(vin, vss)) + c1pg*ddt(V(pg, vss)) + c1*ddt(V(v1, vss));
+        I(v1, vout) <+ cm1*ddt(V(v1, vout));
+
+        // stage 2: mirrored input current into PG against the adaptive sink
+        isrc = is2*ekv((V(v1, vss) - vt2)/vs2);
+        I(vss, pg) <+ isrc - isink;
+        I(pg, vss) <+ go2*(V(pg, vss) - pgq) + g2in*(V(vin, vss) - vinq);
+        I(pg, vss) <+ c2in*ddt(V(vin, vss)) + cpg*ddt(V(pg, vss));
+        I(pg, vout) <+ cm2*ddt(V(pg, vout));
+
+        // Dynamic boost: a fall of VOUT, coupled into the sink's mirror, pulls PG down. It
+        // passes through the high-impedance mirror nodes, so it has a pole of its own. The
+        // boost node holds its current as a voltage across 1 ohm.
+        I(boost, vss) <+ V(boost, vss) - cboost*ddt(V(vout, vss)) + tauboost*ddt(V(boost, vss));
+        I(pg, vss) <+ -V(boost, vss);
+
+        // feedforward: gmf1 from stage 1's crossed mirror, gmf2 from the copy of stage 2's input
+        I(vout, vss) <+ kf1*V(mirror, vss) + kf2*isrc;
+
+        // output node: floor current, residual conductance, supply path, COUT
+        I(vout, vss) <+ ifloor + gout*(V(vout, vss) - voutq) + g3in*(V(vin, vss) - vinq);
+        I(vout, vss) <+ c3in*ddt(V(vin, vss)) + cout*ddt(V(vout, vss));
+
+        // quiescent supply current
+        I(vin, vss) <+ enable*iq0 + kq*igate;
+    end
+endmodule
