@@ -36,9 +36,16 @@ meas ac m_out1k find out_db at=1k
 meas ac m_out100k find out_db at=100k
 meas ac m_out1meg find out_db at=1meg
 meas ac m_out10meg find out_db at=10meg
-meas ac m_worst max out_db
-let least = -m_worst
-let at_least = frequency[maxidx(out_db)]
+let worst = 0
+let index = 0
+while index < length(out_db)
+  if out_db[index] > out_db[worst]
+    let worst = index
+  end
+  let index = index + 1
+end
+let least = -out_db[worst]
+let at_least = real(frequency[worst])
 echo "model rejection_decades $&m_out10 $&m_out100 $&m_out1k $&m_out10k $&m_out100k $&m_out1meg $&m_out10meg"
 echo "model rejection_least $&least $&at_least"
 set wr_singlescale

@@ -123,6 +123,8 @@ module icereg_model(vin, vout, vss, vref, en);
 
         // the stage-1 mirror pole moves with the tail current
         tau1 = 1/floored(1/(tau1a + 1e-12) + (1/(tau1b + 1e-12) - 1/(tau1a + 1e-12))*share, 0.5/(tau1a + 1e-12));
+
+        // adaptive sink on PG: fixed part and the mirrored stage-2 replica
         isink = isink0 + enable*is4*ekv((V(vin, pg) - vt4)/vs4);
 
         // reference filter
@@ -137,12 +139,13 @@ module icereg_model(vin, vout, vss, vref, en);
         I(fb, vss) <+ V(fb, vss)/rbot + cff*ddt(V(fb, vss)) + cfin*ddt(V(vin, vss)) + cfr*ddt(V(vreff, vss));
         I(fb, vss) <+ cfpg*ddt(V(pg, vss));
 
-        // Stage 1: FB against VREFF into V1, limited by the tail current. The mirror node holds
-        // the output current as a voltage across 1 ohm, behind the mirrors' pole.
         // Systematic offset: the replicas' current shifts the pair's balance with load. It is
         // taken at light load and fades to zero, with zero slope, at full load.
         light = (igate < ipb) ? (ipb - igate)/(ipb - ipa) : 0;
         vd = V(fb, vreff) - vosa*light*light;
+
+        // Stage 1: FB against VREFF into V1, limited by the tail current. The mirror node holds
+        // the output current as a voltage across 1 ohm, behind the mirrors' pole.
         if (vd > 0)
             i1 = i1up*tanh(gm1*vd/i1up);
         else

@@ -82,8 +82,8 @@ if {[string trim [exec git status --porcelain -- model measure benches spice xsc
 
 set figures [dict create]
 foreach corner $corners {
-    if {![regexp -line "^model $corner: (.*)\$" $simOutput -> line]} {
-        error "no model figures at $corner"
+    if {![regexp -line "^model $corner: (.*)\$" $simOutput -> line] || ![string match *psrr_10k_err_db=* $line]} {
+        error "no model figures at $corner: see [file join $out model.log]"
     }
     foreach pair [split $line ,] {
         if {[regexp {(\w+)=(\S+)} [string trim $pair] -> name value]} {
