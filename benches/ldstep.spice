@@ -39,6 +39,7 @@ meas tran m_spread pp v(vout) from=22u to=25u
 meas tran m_lowest min v(vout) from=25u to=46u
 meas tran m_peak max v(vout) from=25u to=46u
 meas tran m_highest max v(vout) from=46u to=70u
+meas tran m_release min v(vout) from=46u to=70u
 meas tran m_iin avg i(vsupply) from=22u to=25u
 let vout_v = m_settled
 let iin_ma = -1e3*m_iin
@@ -48,7 +49,8 @@ if abs(m_settled - 1.2) < 0.1 & m_spread < 0.005
   let undershoot_mv = 1e3*(m_settled - m_lowest)
   let overshoot_mv = 1e3*(m_highest - m_settled)
   let step_peak_mv = 1e3*(m_peak - m_settled)
-  print undershoot_mv overshoot_mv step_peak_mv
+  let release_mv = 1e3*(m_settled - m_release)
+  print undershoot_mv overshoot_mv step_peak_mv release_mv
 else
   echo "ldstep: the output has not settled near 1.2 V before the step, so no figure is printed"
 end

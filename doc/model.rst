@@ -106,4 +106,8 @@ Limits of the model
 - The current limit (ilimit), the start-up sequence (RDY, the soft start and its bleed help) and
   the disabled state are not modelled. EN only scales the pass device and the bias currents.
 - The residual conductances and capacitances are taken at 5 mA and held at every load.
+- Large excursions are bounded only roughly. The stages' currents fade within about 0.1 V of
+  their rails and the pass current falls to zero as VOUT reaches VIN, but the pass device's
+  triode region and the stages' behaviour far from their operating points are not fitted, so
+  a dip of several hundred millivolts (as in the load profiles' bursts) is an estimate.
 - Temperature and process enter only through the block runs of the corner.

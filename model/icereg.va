@@ -106,13 +106,25 @@ module icereg_model(vin, vout, vss, vref, en);
         end
     endfunction
 
+    // An output device leaves saturation within about 0.1 V of its rail, so a stage's current
+    // fades there. This keeps V1 and PG between the rails after a large step.
+    analog function real rail;
+        input headroom;
+        real headroom;
+        begin
+            rail = 0.5*(1 + tanh((headroom - 0.1)/0.03));
+        end
+    endfunction
+
     analog begin
         enable = 0.5*(1 + tanh((V(en, vss) - 0.65)/0.05));
 
         // pass device; its replicas carry the gate-set current igate, with no share of the
         // main device's output conductance, since their drains are not on VOUT
         igate = enable*is3*ekv((V(vin, pg) - vt3)/vs3);
-        ip = igate*(1 + lambda3*(V(vin, vout) - (vinq - voutq)));
+        // The last factor takes the current to zero as VOUT reaches VIN, so that the model,
+        // like the device, cannot lift VOUT above the supply after a large dip.
+        ip = igate*(1 + lambda3*(V(vin, vout) - (vinq - voutq)))*tanh(V(vin, vout)/0.05);
         I(vin, vout) <+ ip;
 
         // bias that follows the pass current through the replicas
@@ -151,14 +163,17 @@ module icereg_model(vin, vout, vss, vref, en);
         else
             i1 = i1down*tanh(gm1*vd/i1down);
         I(mirror, vss) <+ V(mirror, vss) - i1 + tau1*ddt(V(mirror, vss));
-        I(vss, v1) <+ V(mirror, vss);
+        if (V(mirror, vss) > 0)
+            I(vss, v1) <+ V(mirror, vss)*rail(V(vin, v1));
+        else
+            I(vss, v1) <+ V(mirror, vss)*rail(V(v1, vss));
         I(v1, vss) <+ go1*(V(v1, vss) - v1q) + a1*(igate - ipq) + g1in*(V(vin, vss) - vinq);
         I(v1, vss) <+ c1in*ddt(V(vin, vss)) + c1pg*ddt(V(pg, vss)) + c1*ddt(V(v1, vss));
         I(v1, vout) <+ cm1*ddt(V(v1, vout));
 
         // stage 2: mirrored input current into PG against the adaptive sink
         isrc = is2*ekv((V(v1, vss) - vt2)/vs2);
-        I(vss, pg) <+ isrc - isink;
+        I(vss, pg) <+ isrc*rail(V(vin, pg)) - isink*rail(V(pg, vss));
         I(pg, vss) <+ go2*(V(pg, vss) - pgq) + g2in*(V(vin, vss) - vinq);
         I(pg, vss) <+ c2in*ddt(V(vin, vss)) + cpg*ddt(V(pg, vss));
         I(pg, vout) <+ cm2*ddt(V(pg, vout));

@@ -135,9 +135,13 @@ foreach corner $corners {
                  @STOP@ [dict get $profile stop] @SETTLE_FROM@ $from @SETTLE_TO@ $to] \
             "vdd=[dict get $figures $corner vdd] cdom=1e-9"]
         cd $run
-        set text [modelbench::simulate $path]
+        set failed [catch {words [modelbench::simulate $path] profile} result]
         cd $root
-        lassign [words $text profile] settled lowest highest
+        if {$failed} {
+            dict set deviations $corner $name [list failed $result]
+            continue
+        }
+        lassign $result settled lowest highest
         dict set deviations $corner $name [list [expr {1e3*($settled - $lowest)}] [expr {1e3*($highest - $settled)}] \
             [expr {1e3*max(abs(1.2 - $lowest), abs($highest - 1.2))}]]
     }
@@ -190,6 +194,10 @@ foreach corner $corners {
     }
     foreach {name profile} $profiles {
         lassign [dict get $deviations $corner $name] under over worst
+        if {$under eq "failed"} {
+            append text "   * - $corner\n     - $name\n     - run failed: [string map {\n { }} $over]\n     -\n     -\n"
+            continue
+        }
         append text "   * - $corner\n     - $name\n     - [format %.1f $under]\n     - [format %.1f $over]\n     - [format %.1f $worst]\n"
     }
 }
