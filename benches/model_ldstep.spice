@@ -14,6 +14,10 @@ Ren ensource en 1k
 
 Nreg vin vout 0 vref en icereg_model_card
 
+* The model's adaptive sink turns PG's own conductance negative at light load, as in the
+* circuit, so Newton iterations from zero can miss the regulating point without this hint.
+.nodeset v(vout)=1.2
+
 * load, stepped at 25 us and back at 46 us
 Vstep step 0 pwl(0 0.2m 25u 0.2m 26u 5m 46u 5m 47u 0.2m)
 Bload vout 0 i = v(step)*tanh(v(vout)/50m)

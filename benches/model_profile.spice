@@ -13,6 +13,10 @@ Ven ensource 0 {vdd}
 Ren ensource en 1k
 
 Nreg vin vout 0 vref en icereg_model_card
+
+* The model's adaptive sink turns PG's own conductance negative at light load, as in the
+* circuit, so Newton iterations from zero can miss the regulating point without this hint.
+.nodeset v(vout)=1.2
 Cdom vout 0 {cdom}
 
 * Domain load: a steady share and current pulses at the 100 MHz clock, 1 ns up, 1.5 ns flat

@@ -14,6 +14,10 @@ Ren ensource en 1k
 
 Nreg vin vout 0 vref en icereg_model_card
 
+* The model's adaptive sink turns PG's own conductance negative at light load, as in the
+* circuit, so Newton iterations from zero can miss the regulating point without this hint.
+.nodeset v(vout)=1.2
+
 * load
 Iload vout 0 {iload}
 Cdom vout 0 {cdom}

@@ -77,7 +77,9 @@ into the model's own terms and a residual:
 - Cm2 (with the pass device's gate-drain capacitance) from PG's drive of VOUT, and the boost from
   what VOUT's drive of PG has beyond it;
 - each residual conductance and capacitance as what is left of its admittance once the terms
-  above are taken out.
+  above are taken out, at each of the two loads. The model interpolates them linearly in the
+  pass current. An output conductance that comes out below zero (go2 at light load, where the
+  replica split is least exact) is held at zero.
 
 tests/modelfit.test builds a pair of block runs from chosen parameters with the model's own
 equations and checks that each comes back.
@@ -87,25 +89,22 @@ Agreement with the transistors
 
 The bench prints the model's rejection at 10 kHz, 5 mA and 1 nF beside the transistors' (from
 the same deck) and their difference, psrr_10k_err_db, held to at most 3 dB by the model_match
-row. It also runs the ldstep bench's deck on transistors and the same step on the model, and
+row. It prints the same comparison at 0.1 mA (psrr_10k_light_err_db), which no row holds. It also runs the ldstep bench's deck on transistors and the same step on the model, and
 prints both undershoots. Load profiles are recorded only at corners where the two agree within
 20%. The model's feedforward ratios kf1 and kf2 come from the extracted erramp in place, and the
 rows model_gmf1_ratio and model_gmf2_ratio hold them within 10% of 1.
 
-In `signoff sim signoff/icereg.toml model --corner tt,ss_hot,ss_cold,ff_cold` (commit 95ab181,
-erramp extracted, other blocks from schematics) the rejection agreed within 0.02 dB at every
-corner, and the model's undershoot was 8 to 20% below the transistors' (83.4 against 91.1 mV
-at tt, 74.2 against 92.2 mV at ss_cold).
+@AGREEMENT@
 
 Limits of the model
 -------------------
 
-- The undershoot on the model is smaller than on transistors, by 8 to 20%. The model's PG and V1
+- The undershoot on the model is smaller than on transistors, by 10 to 16%. The model's PG and V1
   move slightly faster in the first few hundred nanoseconds of a step. Profile figures are
   therefore a little optimistic.
 - The current limit (ilimit), the start-up sequence (RDY, the soft start and its bleed help) and
   the disabled state are not modelled. EN only scales the pass device and the bias currents.
-- The residual conductances and capacitances are taken at 5 mA and held at every load.
+- Between and beyond the two loads the residual terms are interpolated or held, not measured.
 - Large excursions are bounded only roughly. The stages' currents fade within about 0.1 V of
   their rails and the pass current falls to zero as VOUT reaches VIN, but the pass device's
   triode region and the stages' behaviour far from their operating points are not fitted, so

@@ -100,6 +100,10 @@ proc modelbench::main {} {
     set modelRejection [figure $text {^model rejection (\S+)} "model rejection"]
     set transistorRejection [dict get $full rejection]
 
+    set text [simulate [deck benches/model_psrr.spice model_psrr_light $model "vdd=$vdd iload=1e-4 cdom=$cdom"]]
+    set lightModel [figure $text {^model rejection (\S+)} "model rejection at light load"]
+    set lightTransistor [dict get $light rejection]
+
     set text [simulate [deck benches/model_ldstep.spice model_ldstep $model "vdd=$vdd cdom=$cdom"]]
     set modelUndershoot [figure $text {^model undershoot (\S+)} "model undershoot"]
 
@@ -114,6 +118,9 @@ proc modelbench::main {} {
     puts [format "psrr_10k_model_db = %.4g" $modelRejection]
     puts [format "psrr_10k_transistor_db = %.4g" $transistorRejection]
     puts [format "psrr_10k_err_db = %.4g" [expr {abs($modelRejection - $transistorRejection)}]]
+    puts [format "psrr_10k_light_model_db = %.4g" $lightModel]
+    puts [format "psrr_10k_light_transistor_db = %.4g" $lightTransistor]
+    puts [format "psrr_10k_light_err_db = %.4g" [expr {abs($lightModel - $lightTransistor)}]]
     puts [format "gmf1_ratio_model = %.4g" [dict get $parameters kf1]]
     puts [format "gmf2_ratio_model = %.4g" [dict get $parameters kf2]]
     puts [format "undershoot_model_mv = %.4g" $modelUndershoot]

@@ -135,7 +135,7 @@ proc modelfit::parameters {a b} {
     variable omega
     set w $omega
     set p [dict create]
-    foreach {name key} {vinq vin voutq vout v1q v1 pgq pg ipq ipass} {
+    foreach {name key} {vinq vin voutq vout v1q v1 pgq pg} {
         dict set p $name [dict get $b op $key]
     }
 
@@ -152,17 +152,8 @@ proc modelfit::parameters {a b} {
     dict set p vs3 $vs3
     dict set p lambda3 [expr {$gds3/$ipb}]
 
-    # reference filter and the pair's gate coupling
-    lassign [admittance $b y vvreff vvreff] gss crr
-    dict set p gss $gss
-    dict set p crr [expr {$crr/$w}]
-    dict set p crin [expr {[lindex [admittance $b y vin vvreff] 1]/$w}]
-    dict set p crfb [expr {[lindex [admittance $b y vfb vvreff] 1]/$w}]
-    dict set p crpg [expr {[lindex [admittance $b y vpg vvreff] 1]/$w}]
-    dict set p cff [expr {[lindex [admittance $b y vfb vfb] 1]/$w}]
-    dict set p cfin [expr {[lindex [admittance $b y vin vfb] 1]/$w}]
-    dict set p cfr [expr {[lindex [admittance $b y vvreff vfb] 1]/$w}]
-    dict set p cfpg [expr {[lindex [admittance $b y vpg vfb] 1]/$w}]
+    # reference filter
+    dict set p gss [lindex [admittance $b y vvreff vvreff] 0]
 
     # divider
     set rdiv [dict get $b op rdiv]
@@ -185,21 +176,7 @@ proc modelfit::parameters {a b} {
     dict set p i1dna [lindex [dict get $a limit1] 1]
     dict set p i1dnb [lindex [dict get $b limit1] 1]
     set cm1 [expr {-[lindex [admittance $b y vout vv1] 1]/$w}]
-    lassign [admittance $b y vv1 vv1] go1 c1
-    dict set p go1 $go1
     dict set p cm1 $cm1
-    dict set p c1 [expr {$c1/$w - $cm1}]
-    set a1 [expr {-[lindex [admittance $b y vpg vv1] 0]/$gm3}]
-    dict set p a1 $a1
-    lassign [admittance $b y vin vv1] g1in c1in
-    set g1in [expr {$g1in - $a1*$gm3}]
-    dict set p g1in $g1in
-
-    # offset that puts the light-load balance of V1 where the transistors have it
-    set drift [expr {$go1*([dict get $a op v1] - [dict get $b op v1]) + $a1*($ipa - $ipb) + $g1in*([dict get $a op vin] - [dict get $b op vin])}]
-    dict set p vosa [expr {[dict get $a op fb] - [dict get $a op vreff] - $drift/[dict get $p gm1a]}]
-    dict set p c1in [expr {$c1in/$w}]
-    dict set p c1pg [expr {[lindex [admittance $b y vpg vv1] 1]/$w}]
 
     # Stage 2: the adaptive sink is the fixed sink plus the mirrored replica current, so its
     # mirror gain comes from the cut-off current and the replica current at both loads, and its
@@ -212,6 +189,7 @@ proc modelfit::parameters {a b} {
     set mirror [expr {($sinkb - $sinka)/($replicab - $replicaa)}]
     set isink0 [expr {$sinka - $mirror*$replicaa}]
     set greplica [expr {$mirror*[lindex [admittance $b pass vppg vpisns2] 0]}]
+    set greplicaa [expr {$mirror*[lindex [admittance $a pass vppg vpisns2] 0]}]
     lassign [ekvFit $vsga [expr {$sinka - $isink0}] $vsgb [expr {$sinkb - $isink0}] $greplica] is4 vt4 vs4
     dict set p isink0 $isink0
     dict set p is4 $is4
@@ -230,24 +208,31 @@ proc modelfit::parameters {a b} {
     lassign [boost $b] cboost tauboost
     dict set p cboost $cboost
     dict set p tauboost $tauboost
-    lassign [admittance $b y vpg vpg] gpg bpg
-    dict set p go2 [expr {$gpg + $greplica}]
-    dict set p cpg [expr {$bpg/$w - $cm2}]
-    lassign [admittance $b y vin vpg] gin bin
-    dict set p g2in [expr {$gin - $greplica}]
-    dict set p c2in [expr {$bin/$w}]
 
     # feedforward copies and the output node
     dict set p kf1 [expr {[lindex [admittance $b y vfb vout] 0]/-[lindex [admittance $b y vfb vv1] 0]}]
     dict set p kf2 [expr {[lindex [admittance $b y vv1 vout] 0]/$gm2}]
     set vout [dict get $b op vout]
     dict set p ifloor [expr {$ipb - [dict get $b op iload] - $vout/$rdiv - [dict get $p kf2]*$sinkb}]
-    lassign [admittance $b y vout vout] gout bout
-    dict set p gout [expr {$gout - $gds3 - 1/$rdiv}]
-    dict set p cout [expr {$bout/$w - $cm1 - $cm2}]
-    lassign [admittance $b y vin vout] g3in c3in
-    dict set p g3in [expr {$g3in + $gm3 + $gds3}]
-    dict set p c3in [expr {$c3in/$w}]
+    dict set p cout [expr {[lindex [admittance $b y vout vout] 1]/$w - $cm1 - $cm2}]
+
+    # what is left of each admittance, at both loads
+    lassign [admittance $a pass vppg vpout] gm3a
+    lassign [admittance $a pass vpout vpout] gds3a
+    set left(a) [residuals $a $gm3a $gds3a $greplicaa $cm1 $cm2 $rdiv]
+    set left(b) [residuals $b $gm3 $gds3 $greplica $cm1 $cm2 $rdiv]
+    foreach end {a b} {
+        dict for {name value} $left($end) {
+            dict set p $name$end $value
+        }
+    }
+
+    # Offset that puts the light-load balance of V1 where the transistors have it. The replica
+    # share enters as the integral of a1 over the pass current, zero at full load.
+    set balance [expr {-($ipb - $ipa)*([dict get $p a1a] + [dict get $p a1b])/2}]
+    set drift [expr {[dict get $p go1a]*([dict get $a op v1] - [dict get $b op v1]) + $balance
+        + [dict get $p g1ina]*([dict get $a op vin] - [dict get $b op vin])}]
+    dict set p vosa [expr {[dict get $a op fb] - [dict get $a op vreff] - $drift/[dict get $p gm1a]}]
 
     # supply current besides the pass device
     set otha [expr {[dict get $a op isupply] - $ipa}]
@@ -255,6 +240,47 @@ proc modelfit::parameters {a b} {
     dict set p kq [expr {($othb - $otha)/($ipb - $ipa)}]
     dict set p iq0 [expr {$othb - [dict get $p kq]*$ipb}]
     return $p
+}
+
+# Residual terms of one load's admittances once the model's own terms are taken out: output
+# conductances, the supply paths, the replica share of stage 1's balance and the gate coupling
+proc modelfit::residuals {run gm3 gds3 greplica cm1 cm2 rdiv} {
+    variable omega
+    set w $omega
+    set r [dict create]
+    lassign [admittance $run y vv1 vv1] go1 c1
+    dict set r go1 [expr {max(0.0, $go1)}]
+    dict set r c1 [expr {$c1/$w - $cm1}]
+    set a1 [expr {-[lindex [admittance $run y vpg vv1] 0]/$gm3}]
+    dict set r a1 $a1
+    lassign [admittance $run y vin vv1] g1in c1in
+    dict set r g1in [expr {$g1in - $a1*$gm3}]
+    dict set r c1in [expr {$c1in/$w}]
+    dict set r c1pg [expr {[lindex [admittance $run y vpg vv1] 1]/$w}]
+
+    # An output conductance that comes out below zero is the replica split's error at light
+    # load, not a property of the stage, and a negative one stalls the operating point.
+    lassign [admittance $run y vpg vpg] gpg bpg
+    dict set r go2 [expr {max(0.0, $gpg + $greplica)}]
+    dict set r cpg [expr {$bpg/$w - $cm2}]
+    lassign [admittance $run y vin vpg] gin bin
+    dict set r g2in [expr {$gin - $greplica}]
+    dict set r c2in [expr {$bin/$w}]
+
+    dict set r gout [expr {max(0.0, [lindex [admittance $run y vout vout] 0] - $gds3 - 1/$rdiv)}]
+    lassign [admittance $run y vin vout] g3in c3in
+    dict set r g3in [expr {$g3in + $gm3 + $gds3}]
+    dict set r c3in [expr {$c3in/$w}]
+
+    dict set r crr [expr {[lindex [admittance $run y vvreff vvreff] 1]/$w}]
+    dict set r crin [expr {[lindex [admittance $run y vin vvreff] 1]/$w}]
+    dict set r crfb [expr {[lindex [admittance $run y vfb vvreff] 1]/$w}]
+    dict set r crpg [expr {[lindex [admittance $run y vpg vvreff] 1]/$w}]
+    dict set r cff [expr {[lindex [admittance $run y vfb vfb] 1]/$w}]
+    dict set r cfin [expr {[lindex [admittance $run y vin vfb] 1]/$w}]
+    dict set r cfr [expr {[lindex [admittance $run y vvreff vfb] 1]/$w}]
+    dict set r cfpg [expr {[lindex [admittance $run y vpg vfb] 1]/$w}]
+    return $r
 }
 
 # The dynamic boost is what VOUT's drive of PG has beyond the capacitance seen in PG's drive

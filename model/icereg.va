@@ -13,18 +13,9 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real voutq = 1.2;
     parameter real v1q = 0.8;
     parameter real pgq = 0.8;
-    parameter real ipq = 5e-3;
 
     // soft-start filter and the pair's gate coupling
     parameter real gss = 7e-6;
-    parameter real crr = 10e-12;
-    parameter real crin = 0;
-    parameter real crfb = 0;
-    parameter real crpg = 0;
-    parameter real cff = 0;
-    parameter real cfin = 0;
-    parameter real cfr = 0;
-    parameter real cfpg = 0;
 
     // divider
     parameter real rtop = 100e3 from (0:inf);
@@ -42,12 +33,6 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real i1dna = 1e-6 from (0:inf);
     parameter real i1dnb = 10e-6 from (0:inf);
     parameter real vosa = 0;
-    parameter real go1 = 0;
-    parameter real a1 = 0;
-    parameter real g1in = 0;
-    parameter real c1in = 0;
-    parameter real c1pg = 0;
-    parameter real c1 = 1e-12;
     parameter real cm1 = 20e-12;
 
     // stage 2: the input device as an EKV curve, the adaptive sink as the replica's, Cm2
@@ -58,10 +43,6 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real is4 = 1e-6 from (0:inf);
     parameter real vt4 = 0.5;
     parameter real vs4 = 0.05 from (0:inf);
-    parameter real go2 = 0;
-    parameter real g2in = 0;
-    parameter real c2in = 0;
-    parameter real cpg = 1e-12;
     parameter real cm2 = 20e-12;
     parameter real cboost = 0;
     parameter real tauboost = 0 from [0:inf);
@@ -76,16 +57,23 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real kf1 = 1;
     parameter real kf2 = 1;
     parameter real ifloor = 50e-6;
-    parameter real gout = 0;
-    parameter real g3in = 0;
-    parameter real c3in = 0;
     parameter real cout = 60e-12;
+
+    // residual conductances and capacitances at light (a) and full (b) load: output
+    // conductances, supply paths, the replica share of stage 1's balance, the gate coupling
+    parameter real go1a = 0, go1b = 0, c1a = 0, c1b = 0, a1a = 0, a1b = 0, g1ina = 0, g1inb = 0;
+    parameter real c1ina = 0, c1inb = 0, c1pga = 0, c1pgb = 0, go2a = 0, go2b = 0, cpga = 0, cpgb = 0;
+    parameter real g2ina = 0, g2inb = 0, c2ina = 0, c2inb = 0, gouta = 0, goutb = 0, g3ina = 0, g3inb = 0;
+    parameter real c3ina = 0, c3inb = 0, crra = 0, crrb = 0, crina = 0, crinb = 0, crfba = 0, crfbb = 0;
+    parameter real crpga = 0, crpgb = 0, cffa = 0, cffb = 0, cfina = 0, cfinb = 0, cfra = 0, cfrb = 0;
+    parameter real cfpga = 0, cfpgb = 0;
 
     // supply current of bias and stages, fixed part and share of the pass current
     parameter real iq0 = 20e-6;
     parameter real kq = 0;
 
-    real igate, ip, share, gm1, tau1, i1up, i1down, light, vd, i1, isrc, isink, enable;
+    real igate, ip, share, within, balance, gm1, tau1, i1up, i1down, light, vd, i1, isrc, isink, enable;
+    real go1, c1, a1, g1in, c1in, c1pg, go2, cpg, g2in, c2in, gout, g3in, c3in, crr, crin, crfb, crpg, cff, cfin, cfr, cfpg;
 
     // EKV interpolation between weak and strong inversion, normalised to the specific current
     analog function real ekv;
@@ -116,6 +104,15 @@ module icereg_model(vin, vout, vss, vref, en);
         end
     endfunction
 
+    // linear in the pass current between the two block runs, held beyond them
+    analog function real between;
+        input light_value, full_value, position;
+        real light_value, full_value, position;
+        begin
+            between = light_value + (full_value - light_value)*position;
+        end
+    endfunction
+
     analog begin
         enable = 0.5*(1 + tanh((V(en, vss) - 0.65)/0.05));
 
@@ -129,6 +126,37 @@ module icereg_model(vin, vout, vss, vref, en);
 
         // bias that follows the pass current through the replicas
         share = (igate - ipa)/(ipb - ipa);
+        within = min(max(share, 0), 1);
+        go1 = between(go1a, go1b, within);
+        c1 = between(c1a, c1b, within);
+        a1 = between(a1a, a1b, within);
+        g1in = between(g1ina, g1inb, within);
+        c1in = between(c1ina, c1inb, within);
+        c1pg = between(c1pga, c1pgb, within);
+        go2 = between(go2a, go2b, within);
+        cpg = between(cpga, cpgb, within);
+        g2in = between(g2ina, g2inb, within);
+        c2in = between(c2ina, c2inb, within);
+        gout = between(gouta, goutb, within);
+        g3in = between(g3ina, g3inb, within);
+        c3in = between(c3ina, c3inb, within);
+        crr = between(crra, crrb, within);
+        crin = between(crina, crinb, within);
+        crfb = between(crfba, crfbb, within);
+        crpg = between(crpga, crpgb, within);
+        cff = between(cffa, cffb, within);
+        cfin = between(cfina, cfinb, within);
+        cfr = between(cfra, cfrb, within);
+        cfpg = between(cfpga, cfpgb, within);
+
+        // Replica share of stage 1's balance: the integral of a1 over the pass current, zero at
+        // full load, so that its slope at each load is that load's a1.
+        if (share < 0)
+            balance = a1a*(igate - ipa) - 0.5*(ipb - ipa)*(a1a + a1b);
+        else if (share > 1)
+            balance = a1b*(igate - ipb);
+        else
+            balance = (ipb - ipa)*(a1a*(share - 1) + 0.5*(a1b - a1a)*(share*share - 1));
         gm1 = floored(gm1a + (gm1b - gm1a)*share, 0.5*gm1a);
         i1up = floored(i1upa + (i1upb - i1upa)*share, 0.5*i1upa);
         i1down = floored(i1dna + (i1dnb - i1dna)*share, 0.5*i1dna);
@@ -167,7 +195,7 @@ module icereg_model(vin, vout, vss, vref, en);
             I(vss, v1) <+ V(mirror, vss)*rail(V(vin, v1));
         else
             I(vss, v1) <+ V(mirror, vss)*rail(V(v1, vss));
-        I(v1, vss) <+ go1*(V(v1, vss) - v1q) + a1*(igate - ipq) + g1in*(V(vin, vss) - vinq);
+        I(v1, vss) <+ go1*(V(v1, vss) - v1q) + balance + g1in*(V(vin, vss) - vinq);
         I(v1, vss) <+ c1in*ddt(V(vin, vss)) + c1pg*ddt(V(pg, vss)) + c1*ddt(V(v1, vss));
         I(v1, vout) <+ cm1*ddt(V(v1, vout));
 

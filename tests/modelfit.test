@@ -51,49 +51,46 @@ proc runs {} {
     dict set a rejection 42.0
     dict set b rejection 48.0
 
+    set gm3 [truth gm3]
+    set gds3 [truth gds3]
     foreach run {a b} end {a b} {
         set y [dict create]
         lassign [lagged [truth gm1$end] [truth tau1$end] $w] re im
         dict set y vfb vv1 [list [expr {-$re}] [expr {-$im}]]
         dict set y vfb vout [list [expr {[truth kf1]*$re}] [expr {[truth kf1]*$im}]]
-        dict set $run y $y
-    }
-
-    set gm3 [truth gm3]
-    set gds3 [truth gds3]
-    set y [dict get $b y]
-    dict set y vv1 vv1 [list [truth go1] [expr {$w*([truth c1] + [truth cm1])}]]
-    dict set y vout vv1 [list 0 [expr {-$w*[truth cm1]}]]
-    dict set y vpg vv1 [list [expr {-[truth a1]*$gm3}] [expr {$w*[truth c1pg]}]]
-    dict set y vin vv1 [list [expr {[truth g1in] + [truth a1]*$gm3}] [expr {$w*[truth c1in]}]]
-    dict set y vv1 vpg [list [expr {-[truth gm2]}] 0]
-    dict set y vv1 vout [list [expr {[truth kf2]*[truth gm2]}] [expr {-$w*[truth cm1]}]]
-    dict set y vpg vpg [list [expr {[truth go2] - [truth greplica]}] [expr {$w*([truth cpg] + [truth cm2])}]]
-    dict set y vin vpg [list [expr {[truth g2in] + [truth greplica]}] [expr {$w*[truth c2in]}]]
-    set y100k [dict create]
-    foreach omega [list $w [expr {10*$w}]] key {y y100k} {
-        lassign [lagged [expr {$omega*[truth cboost]}] [truth tauboost] $omega] re im
-        set boost [list [expr {$im}] [expr {-$re}]]
-        set toPg [list [lindex $boost 0] [expr {[lindex $boost 1] - $omega*[truth cm2]}]]
-        set toOut [list $gm3 [expr {-$omega*[truth cm2]}]]
-        if {$key eq "y"} {
-            dict set y vout vpg $toPg
-            dict set y vpg vout $toOut
-        } else {
-            dict set y100k vout vpg $toPg
-            dict set y100k vpg vout $toOut
+        dict set y vv1 vv1 [list [truth go1] [expr {$w*([truth c1] + [truth cm1])}]]
+        dict set y vout vv1 [list 0 [expr {-$w*[truth cm1]}]]
+        dict set y vpg vv1 [list [expr {-[truth a1]*$gm3}] [expr {$w*[truth c1pg]}]]
+        dict set y vin vv1 [list [expr {[truth g1in] + [truth a1]*$gm3}] [expr {$w*[truth c1in]}]]
+        dict set y vv1 vpg [list [expr {-[truth gm2]}] 0]
+        dict set y vv1 vout [list [expr {[truth kf2]*[truth gm2]}] [expr {-$w*[truth cm1]}]]
+        dict set y vpg vpg [list [expr {[truth go2] - [truth greplica]}] [expr {$w*([truth cpg] + [truth cm2])}]]
+        dict set y vin vpg [list [expr {[truth g2in] + [truth greplica]}] [expr {$w*[truth c2in]}]]
+        set y100k [dict create]
+        foreach omega [list $w [expr {10*$w}]] key {y y100k} {
+            lassign [lagged [expr {$omega*[truth cboost]}] [truth tauboost] $omega] re im
+            set boost [list [expr {$im}] [expr {-$re}]]
+            set toPg [list [lindex $boost 0] [expr {[lindex $boost 1] - $omega*[truth cm2]}]]
+            set toOut [list $gm3 [expr {-$omega*[truth cm2]}]]
+            if {$key eq "y"} {
+                dict set y vout vpg $toPg
+                dict set y vpg vout $toOut
+            } else {
+                dict set y100k vout vpg $toPg
+                dict set y100k vpg vout $toOut
+            }
         }
+        dict set y vout vout [list [expr {[truth gout] + $gds3 + 1/[truth rdiv]}] \
+            [expr {$w*([truth cout] + [truth cm1] + [truth cm2])}]]
+        dict set y vin vout [list [expr {[truth g3in] - $gm3 - $gds3}] [expr {$w*[truth c3in]}]]
+        dict set y vvreff vvreff [list [truth gss] [expr {$w*[truth crr]}]]
+        foreach {drive node name} {vin vvreff crin vfb vvreff crfb vpg vvreff crpg vfb vfb cff \
+                vin vfb cfin vvreff vfb cfr vpg vfb cfpg} {
+            dict set y $drive $node [list 0 [expr {$w*[truth $name]}]]
+        }
+        dict set $run y $y
+        dict set $run y100k $y100k
     }
-    dict set y vout vout [list [expr {[truth gout] + $gds3 + 1/[truth rdiv]}] \
-        [expr {$w*([truth cout] + [truth cm1] + [truth cm2])}]]
-    dict set y vin vout [list [expr {[truth g3in] - $gm3 - $gds3}] [expr {$w*[truth c3in]}]]
-    dict set y vvreff vvreff [list [truth gss] [expr {$w*[truth crr]}]]
-    foreach {drive node name} {vin vvreff crin vfb vvreff crfb vpg vvreff crpg vfb vfb cff \
-            vin vfb cfin vvreff vfb cfr vpg vfb cfpg} {
-        dict set y $drive $node [list 0 [expr {$w*[truth $name]}]]
-    }
-    dict set b y $y
-    dict set b y100k $y100k
 
     # pass alone, with the replica's transconductance as the sink's mirror sees it
     foreach run {a b} {
@@ -113,9 +110,11 @@ test modelfit-1.1 {stage 1: gm1 and the mirror pole at both loads} -body {
         [near [dict get $fitted gm1b] [truth gm1b]] [near [dict get $fitted tau1b] [truth tau1b]]
 } -result {ok ok ok ok}
 
-test modelfit-1.2 {stage 1: output node, replica share and supply path} -body {
-    lmap name {go1 c1 cm1 a1 g1in c1in c1pg} {near [dict get $fitted $name] [truth $name]}
-} -result {ok ok ok ok ok ok ok}
+test modelfit-1.2 {stage 1: output node, replica share and supply path at both loads} -body {
+    concat [near [dict get $fitted cm1] [truth cm1]] [lmap name {go1a c1a a1a g1ina c1ina c1pga go1b c1b a1b g1inb c1inb c1pgb} {
+        near [dict get $fitted $name] [truth [string range $name 0 end-1]]
+    }]
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok ok}
 
 test modelfit-1.3 {stage 1: limits with their signs} -body {
     list [near [dict get $fitted i1upb] 4e-5] [near [dict get $fitted i1dnb] 5.4e-5] \
@@ -123,18 +122,21 @@ test modelfit-1.3 {stage 1: limits with their signs} -body {
 } -result {ok ok ok ok}
 
 test modelfit-1.4 {stage 2: output conductance and supply path once the replica is taken out} -body {
-    lmap name {go2 g2in c2in cpg cm2} {near [dict get $fitted $name] [truth $name]}
-} -result {ok ok ok ok ok}
+    concat [near [dict get $fitted cm2] [truth cm2]] [lmap name {go2a g2ina c2ina cpga go2b g2inb c2inb cpgb} {
+        near [dict get $fitted $name] [truth [string range $name 0 end-1]]
+    }]
+} -result {ok ok ok ok ok ok ok ok ok}
 
 test modelfit-1.5 {dynamic boost and its pole} -body {
     list [near [dict get $fitted cboost] [truth cboost]] [near [dict get $fitted tauboost] [truth tauboost]]
 } -result {ok ok}
 
 test modelfit-1.6 {feedforward copies, output node and reference filter} -body {
-    lmap name {kf1 kf2 gout cout g3in c3in gss crr crin crfb crpg cff cfin cfr cfpg} {
-        near [dict get $fitted $name] [truth $name]
-    }
-} -result {ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok}
+    concat [lmap name {kf1 kf2 cout gss} {near [dict get $fitted $name] [truth $name]}] \
+        [lmap name {gouta g3ina c3ina crra crina crfba crpga cffa cfina cfra cfpga goutb g3inb crpgb cfpgb} {
+            near [dict get $fitted $name] [truth [string range $name 0 end-1]]
+        }]
+} -result {ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok ok}
 
 test modelfit-1.7 {divider halves and the pass output conductance} -body {
     list [near [dict get $fitted rtop] 14500.0] [near [dict get $fitted rbot] 14500.0] \
@@ -202,6 +204,12 @@ test modelfit-3.4 {parse: an admittance line with a value missing fails} -body {
 test modelfit-3.5 {parse: a missing operating point value fails} -body {
     modelfit::parse [string map {{ ireplica 1.55473E-05} {}} $text]
 } -returnCodes error -result {block run has no operating point value ireplica}
+
+test modelfit-1.9 {an output conductance below zero is held at zero} -body {
+    lassign [runs] light full
+    dict set light y vpg vpg [list [expr {-[truth greplica] - 1e-6}] 0]
+    dict get [modelfit::parameters $light $full] go2a
+} -result 0.0
 
 test modelfit-3.6 {parameters: an admittance that the run lacks fails} -body {
     set run [modelfit::parse $text]

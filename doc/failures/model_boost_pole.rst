@@ -17,4 +17,4 @@ Fix
 ---
 The boost is j w cboost/(1 + j w tauboost), with tauboost from its phase at 100 kHz, where PG
 and VOUT are driven a second time. The model's undershoot became 83.4 mV against 91.1 mV at tt,
-and within 8 to 20% of the transistors' at every corner.
+and within 8 to 20% of the transistors' at every corner (commit 95ab181).

@@ -26,6 +26,9 @@ stage 1's tail and ISNS2 (I_pass/333) a limited sink on PG in stage 2, each abov
 floor. bleed holds the pass floor of 50 uA with the divider and gives the start-up help while
 the soft start runs; ilimit lifts PG once a 1:1000 replica passes 20 bias units.
 
+The datasheet, doc/datasheet.rst, gives the design in a page, the pins, the operating
+conditions and every row's figures with the run that made them.
+
 ## Pins
 
 | Pin | Range | Function |
@@ -135,6 +138,18 @@ The function benches need their own simulator tolerances to run through
 (the note "Function benches stopped in the transient" tells why and what
 was tried), so a change to any block can stop them again.
 
+## The model
+
+model/icereg.va is a Verilog-A model of the regulator for records too long for transistors
+(doc/model.rst). It carries the three stages with their limits and poles, Cm1 and Cm2, the
+feedforward copies, the divider, the output node with COUT and the domain, the bias that
+follows the load, and the supply paths into VREFF, FB, V1, PG and VOUT. The model bench
+(`signoff sim signoff/icereg.toml model`) takes its parameters from block runs at the same
+corner every time it runs, compiles the model with OpenVAF, and compares it with the
+transistors on rejection at 10 kHz (row model_match) and on the load step's undershoot.
+`make records` runs the rejection sweep from 10 Hz to 10 MHz at every corner and the
+digital load profiles on the model, and writes doc/records.rst.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -143,11 +158,13 @@ was tried), so a change to any block can stop them again.
 | spice/ | the hand-written top level (icereg; icereg_open with FBDIV and FB apart for loop injection; icereg_replica with the ISNS2 path apart) |
 | benches/ | one plain ngspice deck per bench, erramp's block bench, and the kit logic cells of the function benches |
 | layout/ | erramp's layout as one Magic Tcl script from the kit's device generators, and the script that draws its picture |
-| measure/ | Tcl scripts for the figures a deck can't measure itself (loop gain, settling, one tone) and the own measure of the kit rules LU.b and wide-metal spacing |
+| model/ | the Verilog-A model of the regulator |
+| measure/ | Tcl scripts for the figures a deck can't measure itself (loop gain, settling, one tone), the model bench and its parameter split, and the own measure of the kit rules LU.b and wide-metal spacing |
+| records/ | the script behind `make records`, the long rejection sweeps and load profiles on the model |
 | tests/ | tcltest tests of the measurement scripts (inputs generated in tests/cases, small layouts built inside the kit-rule test) and the planted faults as patches |
 | signoff/ | the sign-off configurations (icereg, kind models; erramp, kind analog), the locked copy of the specification's rows, the pending list |
 | crossings/ | the crossing corners and the script behind `make crossings` |
-| doc/ | the design review, the notes on design failures, the crossings record and the layout picture |
+| doc/ | the datasheet, the model's description and records, the design review, the notes on design failures, the crossings record, the plots and the script that draws them (doc/plots) |
 
 ## Tools
 
@@ -159,12 +176,15 @@ was tried), so a change to any block can stop them again.
 | Magic 8.3 | draws erramp from layout/erramp.tcl; signoff uses it for DRC and extraction |
 | Netgen | LVS of erramp, run by signoff |
 | KLayout (Python module, $PYTHON_EXE) | the layout picture in doc/ |
+| OpenVAF | compiles the Verilog-A model in the model bench |
+| gnuplot (Debian gnuplot-nox) | the datasheet's plots, `make plots` only, not used in CI |
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | GNU make | builds and runs everything |
 | IHP SG13G2 kit | under PDK_ROOT (ihp-sg13g2), models, xschem symbols, Magic technology and standard cells |
 
 `.ci/install` installs make, Tcl, xschem, ngspice, Magic, Netgen, KLayout and git from
-Debian's packages where they are missing, and stops if signoff or the kit is not present.
+Debian's packages where they are missing, and stops if signoff, OpenVAF or the kit is not
+present.
 
 ## Commands
 
@@ -175,6 +195,8 @@ Debian's packages where they are missing, and stops if signoff or the kit is not
     make kitrules     # the own measure of LU.b and wide-metal spacing on the drawn erramp
     make crossings    # each block's shortest bench at the crossings, outside CI; writes the record in doc/
     make doc/erramp_layout.png   # the layout picture, with $PYTHON_EXE's klayout module
+    make plots        # the datasheet's plots from typical runs, outside CI (needs gnuplot)
+    make records      # rejection sweeps and load profiles on the model, outside CI; writes doc/records.rst
 
 `make test` ends with a line `N passed, N failed` that counts its steps. `signoff run` ends
 with SIGNOFF OPEN while rows of the specification are still unmet, each of them listed in
