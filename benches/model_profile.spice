@@ -23,9 +23,13 @@ Cdom vout 0 {cdom}
 * and 1 ns down, four times their average at the top. The sink folds back below about 0.1 V.
 @LOAD@
 
+* The trapezoidal rule stalled at the model's wake edge and a 1 ns step limit in its sleep,
+* so these runs take gear with a 5 ns limit; the pulses' edges set their own breakpoints.
+.options method=gear
+
 .control
 pre_osdi @OSDI@
-tran 0.5n @STOP@ 0 1n
+tran 0.5n @STOP@ 0 5n
 meas tran m_settled avg v(vout) from=@SETTLE_FROM@ to=@SETTLE_TO@
 meas tran m_lowest min v(vout) from=@SETTLE_TO@ to=@STOP@
 meas tran m_highest max v(vout) from=@SETTLE_TO@ to=@STOP@

@@ -94,7 +94,40 @@ prints both undershoots. Load profiles are recorded only at corners where the tw
 20%. The model's feedforward ratios kf1 and kf2 come from the extracted erramp in place, and the
 rows model_gmf1_ratio and model_gmf2_ratio hold them within 10% of 1.
 
-@AGREEMENT@
+In `signoff sim signoff/icereg.toml model --corner tt,ss_hot,ss_cold,ff_cold` at commit
+0c558ac (erramp extracted, other blocks from schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rejection at 5 mA, model / transistors (dB)
+     - At 0.1 mA (dB)
+     - Undershoot, model / ldstep (mV)
+     - kf1, kf2
+   * - tt
+     - 48.34 / 48.34
+     - 42.15 / 42.01
+     - 81.5 / 91.1
+     - 0.999, 0.987
+   * - ss_hot
+     - 46.51 / 46.49
+     - 39.21 / 39.53
+     - 106.9 / 120.6
+     - 0.981, 0.992
+   * - ss_cold
+     - 55.72 / 55.69
+     - 37.06 / 37.11
+     - 77.9 / 92.2
+     - 0.992, 1.018
+   * - ff_cold
+     - 50.46 / 50.45
+     - 45.52 / 45.35
+     - 63.0 / 70.6
+     - 1.000, 0.978
+
+The rejection agrees within 0.03 dB at 5 mA and within 0.33 dB at 0.1 mA. The undershoot on
+the model is 10 to 16% smaller.
 
 Limits of the model
 -------------------
