@@ -77,11 +77,173 @@ before it relies on the regulator's own figures.
 Performance
 -----------
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
 
-Figures come from the sign-off run @RUN@: every row at the corners tt (1.65 V, 27 C), ss_hot
-(1.5 V, 125 C, slow passives), ss_cold (1.5 V, -40 C, slow passives) and ff_cold (1.8 V, -40 C,
-fast passives), at 0 and 1 nF where the row names the domain. "Extracted" means that erramp ran
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst
+     - At
+     - Source
+   * - dc_error
+     - at most 36 mV
+     - 7.90 mV
+     - 8.13 mV
+     - ss_hot, 1.8 V, sample 7 of 30
+     - schematic
+   * - phase_margin
+     - at least 45 deg
+     - 56.9 deg
+     - 55.0 deg
+     - ff_cold, 1 mA, 0 nF
+     - extracted
+   * - stability_noload
+     - at least 45 deg
+     - 66.0 deg
+     - 62.0 deg
+     - ff_cold, no load, 1 nF
+     - extracted
+   * - psrr_10k
+     - at least 40 dB
+     - 48.3 dB
+     - 46.5 dB
+     - ss_hot, 5 mA, 0 nF
+     - extracted
+   * - psrr_100k (stretch)
+     - at least 25 dB
+     - 34.0 dB
+     - 27.3 dB
+     - ss_hot, 5 mA, 0 nF
+     - extracted
+   * - dropout
+     - at most 250 mV
+     - 55.4 mV
+     - 97.7 mV
+     - ss_cold, 5 mA
+     - extracted
+   * - undershoot
+     - at most 150 mV
+     - 91.1 mV
+     - 120.6 mV
+     - ss_hot, 1 nF
+     - extracted
+   * - startup_settle
+     - at most 20 us
+     - 14.6 us
+     - 15.8 us
+     - ss_hot, 0.1 mA, 0 nF
+     - extracted
+   * - startup_peak
+     - at most 1.32 V
+     - 1.200 V
+     - 1.292 V
+     - ss_hot, 0.1 mA, 1 nF
+     - extracted
+   * - iq
+     - at most 100 uA
+     - 68.4 uA
+     - 68.4 uA
+     - tt, 1.8 V (tt only)
+     - extracted
+   * - function_tt
+     - at least 40 dB
+     - 48.4 dB
+     - 48.4 dB
+     - tt, nominal domain (tt only)
+     - extracted
+   * - function
+     - at most 60 mV
+     - 8.49 mV
+     - 9.21 mV
+     - ss_cold, nominal domain
+     - extracted
+   * - bias_startup
+     - at most 5 us
+     - 0.188 us
+     - 0.238 us
+     - ss_cold
+     - schematic
+   * - model_match
+     - at most 3 dB
+     - 0.007 dB
+     - 0.024 dB
+     - ss_cold, 5 mA, 1 nF
+     - model against extracted
+   * - gmf1_ratio (own)
+     - 0.9 to 1.1
+     - 1.002
+     - 0.981
+     - ss_hot, 5 mA bias point
+     - schematic
+   * - gmf2_ratio (own)
+     - 0.9 to 1.1
+     - 0.983
+     - 1.041
+     - ss_cold, light-load bias point
+     - schematic
+   * - model_gmf1_ratio (own)
+     - 0.9 to 1.1
+     - 0.999
+     - 0.981
+     - ss_hot
+     - model from extracted
+   * - model_gmf2_ratio (own)
+     - 0.9 to 1.1
+     - 0.987
+     - 0.978
+     - ff_cold
+     - model from extracted
+   * - replica_loop (own)
+     - at most -6 dB
+     - -15.1 dB
+     - -13.4 dB
+     - ff_cold, 5 mA, 1 nF
+     - extracted
+   * - overload_recovery (own)
+     - at most 20 us
+     - 
+     - 15.6 us
+     - ss_cold (ff_cold and ss_cold only)
+     - extracted
+   * - overload_peak (own)
+     - at most 1.32 V
+     - 
+     - 1.256 V
+     - ss_cold (ff_cold and ss_cold only)
+     - extracted
+   * - ioff_ua (own)
+     - at most 1 uA
+     - 0.423 uA
+     - 0.477 uA
+     - ss_hot
+     - extracted
+   * - iref_off_na (own)
+     - at most 10 nA
+     - 0.00007 nA
+     - 0.0023 nA
+     - ss_hot
+     - extracted
+   * - startup_ramp (own)
+     - at most 100 mV
+     - 116 mV
+     - 168.4 mV
+     - ss_hot, 5 mA, 1 nF
+     - extracted, missed
+   * - undershoot_release (own)
+     - at most 150 mV
+     - 142.9 mV
+     - 184.7 mV
+     - ss_hot, 1 nF
+     - extracted, missed
+
+Figures come from the sign-off run of commit ba45e85 (`signoff run signoff/icereg.toml`, 28
+minutes for the rows and 5 for the planted faults, both of which were caught): every row at the
+corners tt (1.65 V, 27 C), ss_hot (1.5 V, 125 C, slow passives), ss_cold (1.5 V, -40 C, slow
+passives) and ff_cold (1.8 V, -40 C, fast passives), at 0 and 1 nF where the row names the
+domain, dc_error over 30 mismatch samples at 1.5 and 1.8 V. The model changed after that run
+and the circuit did not, so the three model rows are taken from the model bench in the run of
+@MODELRUN@ (doc/records.rst). Typical is the worst value at tt over the row's loads and domains. "Extracted" means that erramp ran
 from its extracted layout with wire capacitance while the other blocks ran from schematics, which
 is the case for every bench of the whole regulator. "Schematic" means that the row's bench ran on
 schematic blocks alone. "Model" figures come from the Verilog-A model (doc/model.rst).

@@ -104,17 +104,7 @@ module icereg_model(vin, vout, vss, vref, en);
         end
     endfunction
 
-    // Smooth ramp, so that the interpolation below is held well beyond the two block runs
-    // without a corner in any derivative: the transient stalls at such a corner.
-    analog function real softplus;
-        input x;
-        real x;
-        begin
-            softplus = (x > 2) ? x + 0.1*ln(1 + exp(-x/0.1)) : 0.1*ln(1 + exp(x/0.1));
-        end
-    endfunction
-
-    // linear in the pass current between the two block runs
+    // linear in the pass current between the two block runs, held beyond them
     analog function real between;
         input light_value, full_value, position;
         real light_value, full_value, position;
@@ -136,7 +126,7 @@ module icereg_model(vin, vout, vss, vref, en);
 
         // bias that follows the pass current through the replicas
         share = (igate - ipa)/(ipb - ipa);
-        within = share - softplus(share - 1.5) + softplus(-0.5 - share);
+        within = min(max(share, 0), 1);
         go1 = between(go1a, go1b, within);
         c1 = between(c1a, c1b, within);
         a1 = between(a1a, a1b, within);
