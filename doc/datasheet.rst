@@ -282,4 +282,23 @@ The drawn error amplifier, with Cm1 and Cm2 along its top.
 Known limitations
 -----------------
 
-@LIMITS@
+These are open, and each stands in signoff/pending or in a note under doc/failures.
+
+- While the soft start ramps, VOUT runs up to 168.4 mV ahead of twice VREFF at ss_hot, 5 mA and
+  1 nF (own row startup_ramp, at most 100 mV). Settling and peak stay within the specification.
+- When the load falls back from 5 to 0.2 mA, the output dips 184.7 mV at ss_hot with 1 nF, and
+  142.9 mV at tt (own row undershoot_release, at most 150 mV). The pass device is turned almost
+  off by stage 2's pull-up and the replica-fed sink together.
+- Right after the 0.2 to 5 mA step the output rings up to 122.5 mV above its level at tt and
+  151 mV (1.351 V) at ss_cold. No row holds this overshoot.
+- At the crossing corners run outside CI, start-up settles in 23.1 us at ff_wcs and peaks at
+  1.327 V at ss_bcs, and the output reaches 1.50 V after an overload is released at ff_hot_low
+  (doc/crossings.rst).
+- Supply ripple between about 1 and 4 MHz is not rejected. On the model the output carries up to
+  @HFGAIN@ of it (doc/records.rst), so the buck's switching ripple must be filtered ahead of VIN.
+- On the model, a domain that goes from 0.1 to 5 mA within one clock cycle pulls the output down
+  by @BURST@, and clock gating with 2.5 mA kept steady moves it by @GATING@ (doc/records.rst).
+  The undershoot row assumes a 1 us edge, so a domain should spread its wake-up over about a
+  microsecond.
+- The model's undershoot is 10 to 16% smaller than the transistors', so its profile figures are
+  somewhat optimistic.

@@ -60,7 +60,7 @@ proc modelbench::simulate {path} {
 }
 
 proc modelbench::figure {text pattern what} {
-    if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
+    if {![regexp -line $pattern $text -> value] || [catch {modelfit::number $value $what}]} {
         error "no $what in the run's output"
     }
     return $value

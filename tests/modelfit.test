@@ -216,4 +216,18 @@ test modelfit-3.6 {parameters: an admittance that the run lacks fails} -body {
     modelfit::parameters $run $run
 } -returnCodes error -match glob -result {block run has no * admittance*}
 
+source [file join $root measure model.tcl]
+
+test modelfit-4.1 {model bench: a printed figure is read} -body {
+    modelbench::figure "x\nmodel rejection 48.3\n" {^model rejection (\S+)} rejection
+} -result 48.3
+
+test modelfit-4.2 {model bench: a figure printed as nan fails} -body {
+    modelbench::figure "model rejection nan" {^model rejection (\S+)} rejection
+} -returnCodes error -result {no rejection in the run's output}
+
+test modelfit-4.3 {model bench: a missing figure fails} -body {
+    modelbench::figure "model undershoot 80" {^model rejection (\S+)} rejection
+} -returnCodes error -result {no rejection in the run's output}
+
 cleanupTests

@@ -54,8 +54,8 @@ is 25 mV, and a domain team checks its own clock and decoupling against this for
 
 ## Results
 
-Sign-off run of this revision (`signoff run signoff/icereg.toml -j 6`, about 35 minutes, most
-of it functt): every locked row at the corners tt, ss_hot, ss_cold and ff_cold, at 0 and
+Sign-off run of commit ba45e85 (`signoff run signoff/icereg.toml`, 28 minutes for the rows,
+most of it functt, and 5 for the two planted faults, both caught): every locked row at the corners tt, ss_hot, ss_cold and ff_cold, at 0 and
 1 nF where the lock says so, dc_error over 30 mismatch samples at 1.5 and 1.8 V. erramp
 runs from its extracted layout (devices and wire capacitance, no wire resistance); bias,
 ssref, pass, bleed, ilimit, fbdiv and cout are not drawn and run from their schematics.
@@ -79,22 +79,27 @@ architecture's budget, which is what we aim at; the limit is the specification's
 | function | at most 60 mV | | 9.21 mV | ss_cold, nominal domain | erramp extracted | met |
 | stability_noload | at least 45 deg | at least 55 deg | 62.0 deg | ff_cold, no load, 1 nF | erramp extracted | met |
 | bias_startup | at most 5 us | at most 3 us | 0.238 us | ss_cold | schematic | met |
-| model_match | at most 3 dB | | none | | | pending: the model is not built |
+| model_match | at most 3 dB | | 0.024 dB | ss_cold, 5 mA, 1 nF | model against erramp extracted | met (model bench at 0c558ac, see below) |
 | gmf1_ratio (own) | 0.9 to 1.1 | | 0.981 | ss_hot, 5 mA bias point | schematic of stage1 | met |
 | gmf2_ratio (own) | 0.9 to 1.1 | | 1.041 | ss_cold, light-load bias point | schematic of stage2 | met |
 | replica_loop (own) | at most -6 dB | | -13.4 dB | ff_cold, 5 mA, 1 nF | erramp extracted | met |
 | overload_recovery (own) | at most 20 us | | 15.6 us | ss_cold, 1 nF | erramp extracted | met |
 | overload_peak (own) | at most 1.32 V | | 1.256 V | ss_cold, 1 nF | erramp extracted | met |
 | startup_ramp (own) | at most 100 mV | at most 100 mV | 168.4 mV | ss_hot, 5 mA, 1 nF | erramp extracted | missed, pending |
+| undershoot_release (own) | at most 150 mV | | 184.7 mV | ss_hot, 1 nF | erramp extracted | missed, pending |
+| model_gmf1_ratio (own) | 0.9 to 1.1 | | 0.981 | ss_hot | model from erramp extracted | met |
+| model_gmf2_ratio (own) | 0.9 to 1.1 | | 0.978 | ff_cold | model from erramp extracted | met |
 | ioff_ua (own) | at most 1 uA | at most 1 uA | 0.477 uA | ss_hot | erramp extracted | met |
 | iref_off_na (own) | at most 10 nA | | 0.0023 nA | ss_hot | erramp extracted | met |
 
-In the sign-off run, func stopped at ss_hot with a time step too small on a domain pulse
-edge and gave no figure there; with a 1e12 ohm shunt on every node added to its options it
-ran through at all four corners (`signoff sim signoff/icereg.toml func --corner
-tt,ss_hot,ss_cold,ff_cold`, erramp extracted), and the function row above is from that run:
-8.49 to 9.21 mV, with the shares' means printed as 2.5 mA of pulses, 2.498 mA of steady sink
-and 1.6 to 1.8 uA in the kit cells. The CI run repeats it.
+The model changed after that run and the circuit did not, so the model rows are from the model
+bench at commit 0c558ac (`signoff sim signoff/icereg.toml model --corner
+tt,ss_hot,ss_cold,ff_cold`): rejection at 10 kHz within 0.024 dB of the transistors at 5 mA and
+within 0.33 dB at 0.1 mA, undershoot on the model 10 to 16% below the ldstep bench's, the
+feedforward ratios 0.978 to 1.018 (doc/model.rst). The planted layout fault (gmf2's copy drawn
+at half width) moves the model's gmf2 ratio to 0.53 and fails model_gmf2_ratio. The row
+undershoot_release, added with this revision, is the dip after the load falls back to 0.2 mA
+in the same ldstep run; it is pending (note "The output dips after the load is released").
 
 The loop crossing and margin at every point of the loop bench, same run:
 
