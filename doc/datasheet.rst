@@ -11,8 +11,8 @@ PMOS input pair, stage 2 an hv NMOS stage with a PMOS mirror into the pass devic
 sg13_hv PMOS pass device (2000/0.45 um) is the third stage. Cm1 (V1 to VOUT) and Cm2 (PG to VOUT)
 set the Butterworth response, and the feedforward transconductors gmf1 and gmf2, copies of gm1 and
 gm2, cancel the right-half-plane zeros. Two replicas among the pass device's fingers make the
-stages' bias follow the load, so the loop's crossing moves from about 50 kHz with no load to
-500 kHz at 5 mA while the margin stays above 55 degrees. A soft start ramps the reference after
+stages' bias follow the load. At tt the loop's crossing moves from about 50 kHz with no load to
+550 kHz at 5 mA, and the margin stays at 55 degrees or more at every corner. A soft start ramps the reference after
 the bias is up, and a bleed on VOUT helps the loop follow it. The error amplifier with Cm1 and Cm2
 is drawn (about 250 by 250 um, doc/erramp_layout.png). The other blocks are schematics.
 
@@ -91,7 +91,7 @@ Performance
      - 7.90 mV
      - 8.13 mV
      - ss_hot, 1.8 V, sample 7 of 30
-     - schematic
+     - extracted
    * - phase_margin
      - at least 45 deg
      - 56.9 deg
@@ -243,10 +243,11 @@ corners tt (1.65 V, 27 C), ss_hot (1.5 V, 125 C, slow passives), ss_cold (1.5 V,
 passives) and ff_cold (1.8 V, -40 C, fast passives), at 0 and 1 nF where the row names the
 domain, dc_error over 30 mismatch samples at 1.5 and 1.8 V. The model changed after that run
 and the circuit did not, so the three model rows are taken from the model bench in the run of
-@MODELRUN@ (doc/records.rst). Typical is the worst value at tt over the row's loads and domains. "Extracted" means that erramp ran
-from its extracted layout with wire capacitance while the other blocks ran from schematics, which
-is the case for every bench of the whole regulator. "Schematic" means that the row's bench ran on
-schematic blocks alone. "Model" figures come from the Verilog-A model (doc/model.rst).
+commit 130b264 by `make records` (doc/records.rst). Typical is the worst value at tt over the
+row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
+capacitance while the other blocks ran from schematics, which is the case for every bench of the
+whole regulator. "Schematic" means that the row's bench ran on schematic blocks alone. "Model"
+figures come from the Verilog-A model (doc/model.rst).
 
 Curves
 ------
@@ -295,9 +296,9 @@ These are open, and each stands in signoff/pending or in a note under doc/failur
   1.327 V at ss_bcs, and the output reaches 1.50 V after an overload is released at ff_hot_low
   (doc/crossings.rst).
 - Supply ripple between about 1 and 4 MHz is not rejected. On the model the output carries up to
-  @HFGAIN@ of it (doc/records.rst), so the buck's switching ripple must be filtered ahead of VIN.
+  5.2 dB more than the input carries (ff_cold, 5 mA, 1 nF, near 2 MHz) of it (doc/records.rst), so the buck's switching ripple must be filtered ahead of VIN.
 - On the model, a domain that goes from 0.1 to 5 mA within one clock cycle pulls the output down
-  by @BURST@, and clock gating with 2.5 mA kept steady moves it by @GATING@ (doc/records.rst).
+  by 338 to 465 mV over the four corners, and clock gating with 2.5 mA kept steady moves it by 62 to 88 mV (doc/records.rst).
   The undershoot row assumes a 1 us edge, so a domain should spread its wake-up over about a
   microsecond.
 - The model's undershoot is 10 to 16% smaller than the transistors', so its profile figures are

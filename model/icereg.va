@@ -14,7 +14,7 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real v1q = 0.8;
     parameter real pgq = 0.8;
 
-    // soft-start filter and the pair's gate coupling
+    // soft-start filter resistance
     parameter real gss = 7e-6;
 
     // divider
@@ -119,6 +119,7 @@ module icereg_model(vin, vout, vss, vref, en);
         // pass device; its replicas carry the gate-set current igate, with no share of the
         // main device's output conductance, since their drains are not on VOUT
         igate = enable*is3*ekv((V(vin, pg) - vt3)/vs3);
+
         // The last factor takes the current to zero as VOUT reaches VIN, so that the model,
         // like the device, cannot lift VOUT above the supply after a large dip.
         ip = igate*(1 + lambda3*(V(vin, vout) - (vinq - voutq)))*tanh(V(vin, vout)/0.05);
