@@ -243,7 +243,7 @@ corners tt (1.65 V, 27 C), ss_hot (1.5 V, 125 C, slow passives), ss_cold (1.5 V,
 passives) and ff_cold (1.8 V, -40 C, fast passives), at 0 and 1 nF where the row names the
 domain, dc_error over 30 mismatch samples at 1.5 and 1.8 V. The model changed after that run
 and the circuit did not, so the three model rows are taken from the model bench in the run of
-commit 130b264 by `make records` (doc/records.rst). Typical is the worst value at tt over the
+commit 729bcfe by `make records` (doc/records.rst). Typical is the worst value at tt over the
 row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
 capacitance while the other blocks ran from schematics, which is the case for every bench of the
 whole regulator. "Schematic" means that the row's bench ran on schematic blocks alone. "Model"

@@ -60,7 +60,7 @@ First reading
      - medium
      - Pair wells on the tail, C_ss at least 50 times the reference-side gate
        capacitance, the model carries the input-side paths.
-     - psrr bench prints the ripple at VREFF, V1 and the tail
+     - psrr bench prints the ripple at VREFF, V1 and the tail; row model_match
    * - F6
      - The pass device's beta, gm and gds did not agree with each other at
        1.5 V and 5 mA, where it sits at the triode edge.
@@ -135,9 +135,13 @@ the final sign-off run named in the README (schematic, with erramp extracted).
      - A model fitted at 5 mA alone would start a load profile with gm3 ten
        times too high and no slew limit at PG.
      - medium
-     - Not built in this revision; the model is still to come, with gm3 and
-       the output conductance against load and stage 2's current limit.
-     - pending item model
+     - The model takes the pass device as an EKV curve through its light-load
+       and full-load points with gm3 and gds3, stage 2's sink current and
+       stage 1's limits at both loads, and its residual terms at both loads
+       (doc/model.rst). Its undershoot is compared with ldstep's before any
+       profile is recorded: 10 to 16% below it at every corner.
+     - model bench (undershoot_model_mv against undershoot_ldstep_mv, and
+       psrr_10k_light_err_db); doc/records.rst
    * - R1
      - At tt and 5 mA VOUT reached 1.12 V 0.7 us after VREFF was released,
        while twice VREFF was near 0.5 V.
