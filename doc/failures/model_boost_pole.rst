@@ -4,7 +4,9 @@ The model's load step was too fast
 Failure
 -------
 With the dynamic boost taken as a pure derivative, the model's undershoot at tt and 1 nF was
-58 mV against 91 mV on the ldstep bench, 36% low. With no boost at all it was 95 mV.
+58 mV against 91 mV on the ldstep bench, 36% low. With no boost at all it was 95 mV. These are
+scratch runs of the model's load-step deck on tt block runs, on the working tree before commit
+95ab181; that model was never committed.
 
 Cause
 -----

@@ -5,7 +5,8 @@ Failure
 -------
 The first model gave 52.65 dB of rejection at 10 kHz, 5 mA and 1 nF at ss_cold, against
 55.69 dB on transistors, a difference of 3.05 dB (model_match allows 3 dB). The other corners
-were within 1.3 dB (`signoff sim signoff/icereg.toml model`, every corner, erramp extracted).
+were within 1.3 dB (`signoff sim signoff/icereg.toml model`, every corner, erramp extracted, on
+the working tree before commit 95ab181; that model was never committed).
 
 Cause
 -----
@@ -18,4 +19,5 @@ path is the largest one, so the error showed there first.
 Fix
 ---
 PG's coupling into VREFF, FB and V1 (crpg, cfpg, c1pg) is taken from PG's drive in the same
-block runs. The model then agreed within 0.02 dB at every corner.
+block runs. The model as committed in 95ab181 then agreed within 0.02 dB at every corner (the
+same bench command).

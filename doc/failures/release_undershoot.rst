@@ -5,8 +5,9 @@ Failure
 -------
 In the ldstep bench the deepest dip does not follow the 0.2 to 5 mA step but its return. With
 1 nF the output falls 142.9 mV below its settled level at tt, 184.7 mV at ss_hot, 142.5 mV at
-ss_cold and 112.5 mV at ff_cold, about 2 us after the load has fallen back to 0.2 mA (ldstep
-records of the model bench's runs at commit 95ab181, erramp extracted). The undershoot row
+ss_cold and 112.5 mV at ff_cold, about 2 us after the load has fallen back to 0.2 mA (row
+undershoot_release in the sign-off run of commit ba45e85, erramp extracted; the CI run of
+8eaa89e gave the same worst figure). The undershoot row
 looks only at the rising step, so no row saw it. The own row undershoot_release now holds the
 return to the same 150 mV, and it is pending.
 
