@@ -48,7 +48,6 @@ proc modelbench::deck {template name substitutions parameters} {
 # one ngspice run; its output, with any error line treated as a failed run
 proc modelbench::simulate {path} {
     set log [file rootname $path].log
-    set directory [file dirname $path]
     if {[catch {exec ngspice -b [file tail $path] >& $log} message]} {
         error "ngspice failed on [file tail $path]: $message"
     }

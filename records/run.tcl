@@ -30,7 +30,7 @@ set profiles {
 }
 
 # steady share as a PWL with 10 ns edges, and a pulse train for each clocked segment
-proc load {segments} {
+proc domainLoad {segments} {
     set points {}
     set level [lindex $segments 0 2]
     lappend points 0 $level
@@ -134,7 +134,7 @@ proc main {} {
             set env(SIGNOFF_DIR) $run
             lassign [dict get $profile settle] from to
             set path [modelbench::deck benches/model_profile.spice model_profile \
-                [list @CARD@ $card @OSDI@ $osdi @LOAD@ [load [dict get $profile segments]] \
+                [list @CARD@ $card @OSDI@ $osdi @LOAD@ [domainLoad [dict get $profile segments]] \
                      @STOP@ [dict get $profile stop] @SETTLE_FROM@ $from @SETTLE_TO@ $to] \
                 "vdd=[dict get $figures $corner vdd] cdom=1e-9"]
             cd $run

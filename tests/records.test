@@ -8,14 +8,14 @@ cd $root
 source [file join $root records run.tcl]
 
 test records-1.1 {idle segment, then a clocked one: steady edge of 10 ns and a pulse train} -body {
-    load {{0 1e-6 1e-4 0} {1e-6 2e-6 2.5e-3 2.5e-3}}
+    domainLoad {{0 1e-6 1e-4 0} {1e-6 2e-6 2.5e-3 2.5e-3}}
 } -result {Vsteady steady 0 pwl(0 1e-4 1e-06 1e-4 1.01e-06 2.5e-3)
 Vshape1 shape1 0 pulse(0 1 1e-6 1n 1n 1.5n 10n 100)
 Bload vout 0 i = (v(steady) + 0.01*v(shape1))*tanh(v(vout)/50m)
 }
 
 test records-1.2 {two clocked segments get a pulse train each, with their own amplitude} -body {
-    set text [load {{0 1e-6 2.5e-3 2.5e-3} {1e-6 3e-6 1e-3 1e-3}}]
+    set text [domainLoad {{0 1e-6 2.5e-3 2.5e-3} {1e-6 3e-6 1e-3 1e-3}}]
     list [regexp -all {pulse\(} $text] [regexp {0\.01\*v\(shape1\) \+ 0\.004\*v\(shape2\)} $text] \
         [regexp {pulse\(0 1 1e-6 1n 1n 1.5n 10n 200\)} $text]
 } -result {2 1 1}
