@@ -5,19 +5,20 @@
 .subckt icereg_core VIN VOUT VSS VREF EN FBDIV FB ISNSP ISNS2
 xbias VIN VSS EN VBP VBN ENI ENB RDY bias
 xssref VIN VSS ENI RDY VREF VREFF ssref
-xamp VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 erramp
-xpass VIN PG VOUT ISNS1 ISNSP ILIM pass
+xamp VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 ENI PGMAX erramp
+xpass VIN PG VOUT ISNS1 ISNSP ILIM PGMAX pass
 xlimit VIN VSS VBP VBN PG ILIM ilimit
 xbleed VIN VSS VBN ENI RDY VOUT ISNS1 ISNS2 bleed
 xdiv VOUT FBDIV VSS fbdiv
 xcout VOUT VSS cout
 
 * wire loads: PG runs the length of the pass device, VOUT across the array, the replica
-* drains from the pass array to the amplifier
+* drains and the clamp reference from the pass array to the amplifier
 xwpg PG VSS cparasitic C=40f
 xwout VOUT VSS cparasitic C=50f
 xwisns1 ISNS1 VSS cparasitic C=20f
 xwisns2 ISNS2 VSS cparasitic C=20f
+xwpgmax PGMAX VSS cparasitic C=20f
 .ends icereg_core
 
 * regulator

@@ -25,6 +25,8 @@ C {opin.sym} -400 40 0 0 {name=p9 lab=PG}
 C {iopin.sym} -400 70 0 0 {name=p10 lab=VOUT}
 C {iopin.sym} -400 100 0 0 {name=p11 lab=ISNS1}
 C {iopin.sym} -400 130 0 0 {name=p12 lab=ISNS2}
+C {ipin.sym} -400 160 0 0 {name=p13 lab=ENI}
+C {ipin.sym} -400 190 0 0 {name=p14 lab=PGMAX}
 C {stage1.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -100 -80 0 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -100 -60 0 0 {name=l2 lab=VSS}
@@ -42,7 +44,11 @@ C {lab_pin.sym} 300 -40 0 0 {name=l12 lab=VBP}
 C {lab_pin.sym} 300 -20 0 0 {name=l13 lab=VBN}
 C {lab_pin.sym} 300 0 0 0 {name=l14 lab=RDY}
 C {lab_pin.sym} 300 20 0 0 {name=l15 lab=V1}
-C {lab_pin.sym} 300 40 0 0 {name=l19 lab=ENB}
+C {lab_pin.sym} 300 40 0 0 {name=l23 lab=ENB}
+C {lab_pin.sym} 300 60 0 0 {name=l24 lab=ENI}
+C {lab_pin.sym} 300 80 0 0 {name=l25 lab=FB}
+C {lab_pin.sym} 300 100 0 0 {name=l26 lab=VREFF}
+C {lab_pin.sym} 300 120 0 0 {name=l27 lab=PGMAX}
 C {lab_pin.sym} 500 -20 0 1 {name=l16 lab=PG}
 C {lab_pin.sym} 500 20 0 1 {name=l17 lab=VOUT}
 C {lab_pin.sym} 500 60 0 1 {name=l18 lab=ISNS2}

@@ -10,13 +10,19 @@ saturation edge, so the PG move for a 0.2 to 5 mA step and the
 dropout (about 60 mV at ss_hot) stay small; C_PG is 1.4 to 2.7 pF} 60 -240 0 0 0.2 0.2 {}
 T {replicas drawn among the pass fingers, same gate, source and length:
 Mr1 1:200 into stage 1's tail, Mr2 1:333 into the adaptive sink,
-Mr3 1:1000 into the current limit} 260 -60 0 0 0.2 0.2 {}
+Mr3 1:1000 into the current limit}
+T {PG clamp reference: two whole fingers of the pass device, diode-connected,
+so PGMAX is the gate voltage at which the pass device carries 50 times
+the clamp's reference current. Whole fingers at the pass device's own width
+match it better than the narrow replicas, and 1:50 keeps the reference at
+0.25 bias unit, well above leakage at 125 C} 260 180 0 0 0.2 0.2 {} 260 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VIN}
 C {ipin.sym} -200 -170 0 0 {name=p2 lab=PG}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=VOUT}
 C {iopin.sym} -200 -110 0 0 {name=p4 lab=ISNS1}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=ISNS2}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=ILIM}
+C {iopin.sym} -200 -20 0 0 {name=p7 lab=PGMAX}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.45u w=2000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PG}
@@ -37,3 +43,8 @@ C {lab_pin.sym} 720 70 0 1 {name=l13 lab=VIN}
 C {lab_pin.sym} 680 100 0 0 {name=l14 lab=PG}
 C {lab_pin.sym} 720 130 0 1 {name=l15 lab=ILIM}
 C {lab_pin.sym} 720 100 0 1 {name=l16 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=Mrc l=0.45u w=40u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l17 lab=VIN}
+C {lab_pin.sym} 880 100 0 0 {name=l18 lab=PGMAX}
+C {lab_pin.sym} 920 130 0 1 {name=l19 lab=PGMAX}
+C {lab_pin.sym} 920 100 0 1 {name=l20 lab=VIN}

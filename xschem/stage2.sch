@@ -17,10 +17,6 @@ T {adaptive sink: the pass replica's I_pass/333 mirrored
 1:1 into PG; Mdl and Mal (45 bias units) limit it, so
 the pull-up with V1 high always wins, even with the
 pass device fully on} 900 60 0 0 0.2 0.2 {}
-T {slew-rate enhancement: a fast fall of VOUT couples
-into d1 and turns Msr1 on into the adaptive sink;
-a fast rise couples into d2 and Msr2 pulls p2, so
-Mo lifts PG; both diodes idle at 0.1 uA} 1500 -560 0 0 0.2 0.2 {}
 T {V1 lower clamp: Mcl holds V1 where a copy of Mi
 carries 0.12 uA, so Mi never cuts off and the loop
 does not wind up on a dip or in start-up. Its current
@@ -29,16 +25,35 @@ falls, as gcl discharges slowly and would leak VIN into
 V1. The clamp once drew from RDY: an output pulled low
 made it sink stage 1's tail, RDY sagged and the soft
 start began again (overload, ss_cold)} 1500 60 0 0 0.2 0.2 {}
+T {error window: FB against VREFF on a pair of its own, 6 bias units, in weak inversion.
+A path starts where one side carries 1.4 times the other (Mub, Moa), nUT ln 1.4 from the
+pair's balance. The pair balances where stage 1 does, to within their offsets, so the
+window is set against that offset and not against the whole DC error budget.} 2100 -900 0 0 0.2 0.2 {}
+T {down path: U carries I_a - 1.4 I_b, mirrored 60 times onto PG} 2100 -620 0 0 0.2 0.2 {}
+T {up path: O carries I_b - 1.4 I_a, mirrored 60 times into PG} 2100 -320 0 0 0.2 0.2 {}
+T {holds U and O about 100 mV short of conduction with a follower from a
+replica stack at 1/16 bias unit, so a path starts without first charging
+its output gate from a rail; each output then carries about 0.5 uA,
+a fixed share of stage 2's current that the loop absorbs} 3300 -620 0 0 0.2 0.2 {}
+T {PG clamp: when PG passes PGMAX, the gate of the diode-connected 1:50 replica in
+the pass cell carrying 0.25 bias unit, Mxk and Mxo switch off Mo and the up path.
+The pass device then keeps about half its 50 uA floor, clear of the no-load point
+(52 uA) with the comparator's offset, and PG chatters a few mV about PGMAX.} 2100 60 0 0 0.2 0.2 {}
+T {kept off with EN low} 3000 260 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -480 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -450 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=VBP}
 C {ipin.sym} -400 -390 0 0 {name=p4 lab=VBN}
 C {ipin.sym} -400 -360 0 0 {name=p5 lab=RDY}
-C {ipin.sym} -400 -330 0 0 {name=p6 lab=V1}
-C {opin.sym} -400 -300 0 0 {name=p7 lab=PG}
-C {iopin.sym} -400 -270 0 0 {name=p8 lab=VOUT}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=ISNS2}
-C {ipin.sym} -400 -210 0 0 {name=p10 lab=ENB}
+C {ipin.sym} -400 -330 0 0 {name=p6 lab=ENI}
+C {ipin.sym} -400 -300 0 0 {name=p7 lab=ENB}
+C {ipin.sym} -400 -270 0 0 {name=p8 lab=V1}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=PG}
+C {iopin.sym} -400 -210 0 0 {name=p10 lab=VOUT}
+C {iopin.sym} -400 -180 0 0 {name=p11 lab=ISNS2}
+C {ipin.sym} -400 -150 0 0 {name=p12 lab=FB}
+C {ipin.sym} -400 -120 0 0 {name=p13 lab=VREFF}
+C {ipin.sym} -400 -90 0 0 {name=p14 lab=PGMAX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=Mi l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=p2}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=V1}
@@ -89,71 +104,188 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l37 lab=a}
 C {lab_pin.sym} 1080 0 0 0 {name=l38 lab=VBN}
 C {lab_pin.sym} 1120 30 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=Cc1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -430 0 1 {name=l41 lab=VOUT}
-C {lab_pin.sym} 1500 -370 0 1 {name=l42 lab=d1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -400 0 0 {name=Mdd1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -430 0 1 {name=l43 lab=VIN}
-C {lab_pin.sym} 1680 -400 0 0 {name=l44 lab=d1}
-C {lab_pin.sym} 1720 -370 0 1 {name=l45 lab=d1}
-C {lab_pin.sym} 1720 -400 0 1 {name=l46 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -250 0 0 {name=Mbd1 l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -280 0 1 {name=l47 lab=d1}
-C {lab_pin.sym} 1680 -250 0 0 {name=l48 lab=VBN}
-C {lab_pin.sym} 1720 -220 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 1720 -250 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=Msr1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -430 0 1 {name=l51 lab=VIN}
-C {lab_pin.sym} 1880 -400 0 0 {name=l52 lab=d1}
-C {lab_pin.sym} 1920 -370 0 1 {name=l53 lab=ISNS2}
-C {lab_pin.sym} 1920 -400 0 1 {name=l54 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -400 0 0 {name=Mdr l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -430 0 1 {name=l85 lab=VIN}
-C {lab_pin.sym} 2080 -400 0 0 {name=l86 lab=RDY}
-C {lab_pin.sym} 2120 -370 0 1 {name=l87 lab=d1}
-C {lab_pin.sym} 2120 -400 0 1 {name=l88 lab=VIN}
-T {holds d1 at VIN until RDY: the fall of VOUT after EN goes
-low would otherwise leave Msr1 on for milliseconds} 2100 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=Cc2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -130 0 1 {name=l55 lab=VOUT}
-C {lab_pin.sym} 1500 -70 0 1 {name=l56 lab=d2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -50 0 0 {name=Mdd2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -80 0 1 {name=l57 lab=d2}
-C {lab_pin.sym} 1680 -50 0 0 {name=l58 lab=d2}
-C {lab_pin.sym} 1720 -20 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 1720 -50 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -170 0 0 {name=Mbd2 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -200 0 1 {name=l61 lab=VIN}
-C {lab_pin.sym} 1680 -170 0 0 {name=l62 lab=VBP}
-C {lab_pin.sym} 1720 -140 0 1 {name=l63 lab=d2}
-C {lab_pin.sym} 1720 -170 0 1 {name=l64 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -50 0 0 {name=Msr2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -80 0 1 {name=l65 lab=p2}
-C {lab_pin.sym} 1880 -50 0 0 {name=l66 lab=d2}
-C {lab_pin.sym} 1920 -20 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 1920 -50 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 250 0 0 {name=Mcb l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 1 {name=l69 lab=VIN}
-C {lab_pin.sym} 1480 250 0 0 {name=l70 lab=VBP}
-C {lab_pin.sym} 1520 280 0 1 {name=l71 lab=gcl}
-C {lab_pin.sym} 1520 250 0 1 {name=l72 lab=VIN}
+C {lab_pin.sym} 1520 220 0 1 {name=l41 lab=VIN}
+C {lab_pin.sym} 1480 250 0 0 {name=l42 lab=VBP}
+C {lab_pin.sym} 1520 280 0 1 {name=l43 lab=gcl}
+C {lab_pin.sym} 1520 250 0 1 {name=l44 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 400 0 0 {name=Mc1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 1 {name=l73 lab=gcl}
-C {lab_pin.sym} 1480 400 0 0 {name=l74 lab=gcl}
-C {lab_pin.sym} 1520 430 0 1 {name=l75 lab=mcl}
-C {lab_pin.sym} 1520 400 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 1520 370 0 1 {name=l45 lab=gcl}
+C {lab_pin.sym} 1480 400 0 0 {name=l46 lab=gcl}
+C {lab_pin.sym} 1520 430 0 1 {name=l47 lab=mcl}
+C {lab_pin.sym} 1520 400 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 550 0 0 {name=Mc2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 520 0 1 {name=l77 lab=mcl}
-C {lab_pin.sym} 1480 550 0 0 {name=l78 lab=mcl}
-C {lab_pin.sym} 1520 580 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1520 550 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 1520 520 0 1 {name=l49 lab=mcl}
+C {lab_pin.sym} 1480 550 0 0 {name=l50 lab=mcl}
+C {lab_pin.sym} 1520 580 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1520 550 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 400 0 0 {name=Mcl l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 370 0 1 {name=l81 lab=cl}
-C {lab_pin.sym} 1680 400 0 0 {name=l82 lab=gcl}
-C {lab_pin.sym} 1720 430 0 1 {name=l83 lab=V1}
-C {lab_pin.sym} 1720 400 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} 1720 370 0 1 {name=l53 lab=cl}
+C {lab_pin.sym} 1680 400 0 0 {name=l54 lab=gcl}
+C {lab_pin.sym} 1720 430 0 1 {name=l55 lab=V1}
+C {lab_pin.sym} 1720 400 0 1 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 250 0 0 {name=Mcs l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 220 0 1 {name=l90 lab=VIN}
-C {lab_pin.sym} 1680 250 0 0 {name=l91 lab=ENB}
-C {lab_pin.sym} 1720 280 0 1 {name=l92 lab=cl}
-C {lab_pin.sym} 1720 250 0 1 {name=l93 lab=VIN}
+C {lab_pin.sym} 1720 220 0 1 {name=l57 lab=VIN}
+C {lab_pin.sym} 1680 250 0 0 {name=l58 lab=ENB}
+C {lab_pin.sym} 1720 280 0 1 {name=l59 lab=cl}
+C {lab_pin.sym} 1720 250 0 1 {name=l60 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -800 0 0 {name=Mwt l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -830 0 1 {name=l61 lab=VIN}
+C {lab_pin.sym} 2080 -800 0 0 {name=l62 lab=VBP}
+C {lab_pin.sym} 2120 -770 0 1 {name=l63 lab=wt}
+C {lab_pin.sym} 2120 -800 0 1 {name=l64 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -700 0 0 {name=Mwa l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -730 0 1 {name=l65 lab=wt}
+C {lab_pin.sym} 2080 -700 0 0 {name=l66 lab=FB}
+C {lab_pin.sym} 2120 -670 0 1 {name=l67 lab=wa}
+C {lab_pin.sym} 2120 -700 0 1 {name=l68 lab=wt}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -700 0 0 {name=Mwb l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -730 0 1 {name=l69 lab=wt}
+C {lab_pin.sym} 2280 -700 0 0 {name=l70 lab=VREFF}
+C {lab_pin.sym} 2320 -670 0 1 {name=l71 lab=wb}
+C {lab_pin.sym} 2320 -700 0 1 {name=l72 lab=wt}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=Mwda l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -730 0 1 {name=l73 lab=wa}
+C {lab_pin.sym} 2480 -700 0 0 {name=l74 lab=wa}
+C {lab_pin.sym} 2520 -670 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 2520 -700 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=Mwdb l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -730 0 1 {name=l77 lab=wb}
+C {lab_pin.sym} 2680 -700 0 0 {name=l78 lab=wb}
+C {lab_pin.sym} 2720 -670 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 2720 -700 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -700 0 0 {name=Mwna l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2920 -730 0 1 {name=l81 lab=wp}
+C {lab_pin.sym} 2880 -700 0 0 {name=l82 lab=wa}
+C {lab_pin.sym} 2920 -670 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 2920 -700 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -800 0 0 {name=Mwp l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -830 0 1 {name=l85 lab=VIN}
+C {lab_pin.sym} 3080 -800 0 0 {name=l86 lab=wp}
+C {lab_pin.sym} 3120 -770 0 1 {name=l87 lab=wp}
+C {lab_pin.sym} 3120 -800 0 1 {name=l88 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -500 0 0 {name=Mua l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -530 0 1 {name=l89 lab=VIN}
+C {lab_pin.sym} 2080 -500 0 0 {name=l90 lab=wp}
+C {lab_pin.sym} 2120 -470 0 1 {name=l91 lab=u}
+C {lab_pin.sym} 2120 -500 0 1 {name=l92 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -500 0 0 {name=Mub l=1u w=2.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -530 0 1 {name=l93 lab=u}
+C {lab_pin.sym} 2280 -500 0 0 {name=l94 lab=wb}
+C {lab_pin.sym} 2320 -470 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2320 -500 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -500 0 0 {name=Mud l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -530 0 1 {name=l97 lab=u}
+C {lab_pin.sym} 2480 -500 0 0 {name=l98 lab=u}
+C {lab_pin.sym} 2520 -470 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 2520 -500 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -500 0 0 {name=Mdn l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -530 0 1 {name=l101 lab=PG}
+C {lab_pin.sym} 2680 -500 0 0 {name=l102 lab=u}
+C {lab_pin.sym} 2720 -470 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 2720 -500 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=Mob l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -230 0 1 {name=l105 lab=o}
+C {lab_pin.sym} 2080 -200 0 0 {name=l106 lab=wb}
+C {lab_pin.sym} 2120 -170 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 2120 -200 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -200 0 0 {name=Moa l=1u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -230 0 1 {name=l109 lab=VIN}
+C {lab_pin.sym} 2280 -200 0 0 {name=l110 lab=wp}
+C {lab_pin.sym} 2320 -170 0 1 {name=l111 lab=o}
+C {lab_pin.sym} 2320 -200 0 1 {name=l112 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=Mod l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -230 0 1 {name=l113 lab=VIN}
+C {lab_pin.sym} 2480 -200 0 0 {name=l114 lab=o}
+C {lab_pin.sym} 2520 -170 0 1 {name=l115 lab=o}
+C {lab_pin.sym} 2520 -200 0 1 {name=l116 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -200 0 0 {name=Mup l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -230 0 1 {name=l117 lab=VIN}
+C {lab_pin.sym} 2680 -200 0 0 {name=l118 lab=o}
+C {lab_pin.sym} 2720 -170 0 1 {name=l119 lab=PG}
+C {lab_pin.sym} 2720 -200 0 1 {name=l120 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -500 0 0 {name=Mhb l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -530 0 1 {name=l121 lab=VIN}
+C {lab_pin.sym} 3280 -500 0 0 {name=l122 lab=VBP}
+C {lab_pin.sym} 3320 -470 0 1 {name=l123 lab=vk}
+C {lab_pin.sym} 3320 -500 0 1 {name=l124 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -500 0 0 {name=Mh2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -530 0 1 {name=l125 lab=vk}
+C {lab_pin.sym} 3480 -500 0 0 {name=l126 lab=vk}
+C {lab_pin.sym} 3520 -470 0 1 {name=l127 lab=vk1}
+C {lab_pin.sym} 3520 -500 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -500 0 0 {name=Mh1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -530 0 1 {name=l129 lab=vk1}
+C {lab_pin.sym} 3680 -500 0 0 {name=l130 lab=vk1}
+C {lab_pin.sym} 3720 -470 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 3720 -500 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -500 0 0 {name=Mhu l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 -530 0 1 {name=l133 lab=VIN}
+C {lab_pin.sym} 3880 -500 0 0 {name=l134 lab=vk}
+C {lab_pin.sym} 3920 -470 0 1 {name=l135 lab=u}
+C {lab_pin.sym} 3920 -500 0 1 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -200 0 0 {name=Mgb l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -230 0 1 {name=l137 lab=ve}
+C {lab_pin.sym} 3280 -200 0 0 {name=l138 lab=VBN}
+C {lab_pin.sym} 3320 -170 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 3320 -200 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -200 0 0 {name=Mg2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -230 0 1 {name=l141 lab=ve1}
+C {lab_pin.sym} 3480 -200 0 0 {name=l142 lab=ve}
+C {lab_pin.sym} 3520 -170 0 1 {name=l143 lab=ve}
+C {lab_pin.sym} 3520 -200 0 1 {name=l144 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -200 0 0 {name=Mg1 l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -230 0 1 {name=l145 lab=VIN}
+C {lab_pin.sym} 3680 -200 0 0 {name=l146 lab=ve1}
+C {lab_pin.sym} 3720 -170 0 1 {name=l147 lab=ve1}
+C {lab_pin.sym} 3720 -200 0 1 {name=l148 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -200 0 0 {name=Mgo l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3920 -230 0 1 {name=l149 lab=o}
+C {lab_pin.sym} 3880 -200 0 0 {name=l150 lab=ve}
+C {lab_pin.sym} 3920 -170 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 3920 -200 0 1 {name=l152 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 250 0 0 {name=Mxr l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 220 0 1 {name=l153 lab=PGMAX}
+C {lab_pin.sym} 2080 250 0 0 {name=l154 lab=VBN}
+C {lab_pin.sym} 2120 280 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 2120 250 0 1 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 400 0 0 {name=Mxt l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 370 0 1 {name=l157 lab=xt}
+C {lab_pin.sym} 2280 400 0 0 {name=l158 lab=VBN}
+C {lab_pin.sym} 2320 430 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 2320 400 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=Mxa l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 270 0 1 {name=l161 lab=x}
+C {lab_pin.sym} 2480 300 0 0 {name=l162 lab=PG}
+C {lab_pin.sym} 2520 330 0 1 {name=l163 lab=xt}
+C {lab_pin.sym} 2520 300 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 300 0 0 {name=Mxb l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 270 0 1 {name=l165 lab=xb}
+C {lab_pin.sym} 2680 300 0 0 {name=l166 lab=PGMAX}
+C {lab_pin.sym} 2720 330 0 1 {name=l167 lab=xt}
+C {lab_pin.sym} 2720 300 0 1 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 150 0 0 {name=Mxd l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 120 0 1 {name=l169 lab=VIN}
+C {lab_pin.sym} 2680 150 0 0 {name=l170 lab=xb}
+C {lab_pin.sym} 2720 180 0 1 {name=l171 lab=xb}
+C {lab_pin.sym} 2720 150 0 1 {name=l172 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 150 0 0 {name=Mxm l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 120 0 1 {name=l173 lab=VIN}
+C {lab_pin.sym} 2480 150 0 0 {name=l174 lab=xb}
+C {lab_pin.sym} 2520 180 0 1 {name=l175 lab=x}
+C {lab_pin.sym} 2520 150 0 1 {name=l176 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 150 0 0 {name=Mxe l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 120 0 1 {name=l177 lab=VIN}
+C {lab_pin.sym} 2980 150 0 0 {name=l178 lab=ENI}
+C {lab_pin.sym} 3020 180 0 1 {name=l179 lab=x}
+C {lab_pin.sym} 3020 150 0 1 {name=l180 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 150 0 0 {name=Mxk l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 120 0 1 {name=l181 lab=VIN}
+C {lab_pin.sym} 3180 150 0 0 {name=l182 lab=x}
+C {lab_pin.sym} 3220 180 0 1 {name=l183 lab=p2}
+C {lab_pin.sym} 3220 150 0 1 {name=l184 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 150 0 0 {name=Mxo l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 120 0 1 {name=l185 lab=VIN}
+C {lab_pin.sym} 3380 150 0 0 {name=l186 lab=x}
+C {lab_pin.sym} 3420 180 0 1 {name=l187 lab=o}
+C {lab_pin.sym} 3420 150 0 1 {name=l188 lab=VIN}
