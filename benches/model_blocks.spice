@@ -52,7 +52,7 @@ Vpisns2 hpisns2 pisns2 0
 Bhpilim pilim 0 v=v(xreg.xcore.ilim)
 
 * divider alone
-xdiv dout dfb 0 fbdiv
+xdiv dout dfb dtap 0 fbdiv
 Vdout dout 0 1.2
 
 .options num_threads=1 method=gear reltol=1e-4
