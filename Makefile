@@ -4,7 +4,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LEAVES := bias ssref stage1 stage2 erramp pass bleed ilimit fbdiv cout
+LEAVES := bias ssref stage1 stage2 erramp pass bleed ilimit fbdiv cout clamp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := dcerr loop psrr dropout ldstep startup iq biasup ffratio replica overload func functt

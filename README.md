@@ -58,7 +58,7 @@ Sign-off run of commit ba45e85 (`signoff run signoff/icereg.toml`, 28 minutes fo
 most of it functt, and 5 for the two planted faults, both caught): every locked row at the corners tt, ss_hot, ss_cold and ff_cold, at 0 and
 1 nF where the lock says so, dc_error over 30 mismatch samples at 1.5 and 1.8 V. erramp
 runs from its extracted layout (devices and wire capacitance, no wire resistance); bias,
-ssref, pass, bleed, ilimit, fbdiv and cout are not drawn and run from their schematics.
+ssref, pass, bleed, ilimit, fbdiv, cout and clamp are not drawn and run from their schematics.
 "Netlist" says which: "erramp extracted" marks the rows whose figure comes from a bench
 that simulates the whole regulator, which is every row except bias_startup (the bias block
 alone) and the two gmf ratios (stage1 and stage2 from their schematics). The Target column is the
@@ -159,7 +159,7 @@ digital load profiles on the model, and writes doc/records.rst.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics: bias, ssref, stage1, stage2, erramp, pass, bleed, ilimit, fbdiv, cout |
+| xschem/ | leaf cells as xschem schematics: bias, ssref, stage1, stage2, erramp, pass, bleed, ilimit, fbdiv, cout, clamp |
 | spice/ | the hand-written top level (icereg; icereg_open with FBDIV and FB apart for loop injection; icereg_replica with the ISNS2 path apart) |
 | benches/ | one plain ngspice deck per bench, erramp's block bench, and the kit logic cells of the function benches |
 | layout/ | erramp's layout as one Magic Tcl script from the kit's device generators, and the script that draws its picture |
