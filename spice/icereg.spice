@@ -9,7 +9,8 @@ xamp VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 ENI PGMAX erramp
 xpass VIN PG VOUT ISNS1 ISNSP ILIM PGMAX pass
 xlimit VIN VSS VBP VBN PG ILIM ilimit
 xbleed VIN VSS VBN ENI RDY VOUT ISNS1 ISNS2 bleed
-xdiv VOUT FBDIV VSS fbdiv
+xdiv VOUT FBDIV TAP VSS fbdiv
+xclamp VIN VSS VBP VBN ENI ENB VREFF TAP VOUT clamp
 xcout VOUT VSS cout
 
 * wire loads: PG runs the length of the pass device, VOUT across the array, the replica

@@ -10,7 +10,10 @@ the limit is 13 mA at ss_cold and 26 mA at ss_hot, twice the
 full load or more, and keeps PG near its working range in a
 short, so the output recovers without running to VIN} 0 -240 0 0 0.2 0.2 {}
 T {ILIM rises once the replica passes the reference;
-Mn pulls limb down and Mpu lifts PG} 400 -60 0 0 0.2 0.2 {}
+Mn pulls limb down and Mpu lifts PG. Mpu must win against
+stage 2's down path (up to 60 times its 6 bias unit pair),
+which drives PG low through a whole overload, so it is
+20 um wide: at 4 um the limit rose to 43 mA at tt} 400 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -140 0 0 {name=p3 lab=VBP}
@@ -32,7 +35,7 @@ C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=VIN}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=limb}
 C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=Mpu l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=Mpu l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l13 lab=VIN}
 C {lab_pin.sym} 480 -100 0 0 {name=l14 lab=limb}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 lab=PG}
