@@ -20,7 +20,9 @@ vref VREFF 0 0.6
 vfb FB 0 0.6 ac 1
 vout VOUT 0 1.2
 vpg PG 0 {vdd-0.6}
-xamp VIN 0 VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 erramp
+veni ENI 0 {vdd}
+vpgmax PGMAX 0 {vdd-0.5}
+xamp VIN 0 VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 ENI PGMAX erramp
 
 * V1 lies inside the block and is reached by its hierarchical name, which its label keeps after extraction
 vv1 xamp.V1 0 0.6

@@ -25,7 +25,11 @@ vo1 VOUT1 0 1.2
 
 * stage 2, input set where the mirror balances the sink, outputs held
 vin2 V1B 0 0.75 ac 1
-x2 VIN 0 VBP VBN RDY V1B PG VOUT2 ISNS2 ENB stage2
+x2 VIN 0 VBP VBN RDY V1B PG VOUT2 ISNS2 ENB ENI FB2 VREFF2 PGMAX stage2
+* the error window balanced and PG below the clamp's reference, so neither large-signal path acts
+vref2 VREFF2 0 0.6
+vfb2 FB2 0 0.6
+vpgmax PGMAX 0 {vdd-0.5}
 vpg PG 0 {vdd-0.6}
 vo2 VOUT2 0 1.2
 
