@@ -41,7 +41,7 @@ Bhvreff hvreff 0 v=v(xreg.xcore.vreff)
 Vvreff hvreff xblk.xcore.vreff 0 ac 0
 
 * pass device alone, replica drains held
-xpass bin ppg pout pisns1 pisns2 pilim pass
+xpass bin ppg pout pisns1 pisns2 pilim ppgmax pass
 Bhppg hppg 0 v=v(xreg.xcore.pg)
 Vppg hppg ppg 0 ac 0
 Bhpout hpout 0 v=v(vout)
@@ -50,6 +50,7 @@ Bhpisns1 pisns1 0 v=v(xreg.xcore.isns1)
 Bhpisns2 hpisns2 0 v=v(xreg.isns2)
 Vpisns2 hpisns2 pisns2 0
 Bhpilim pilim 0 v=v(xreg.xcore.ilim)
+Bhppgmax ppgmax 0 v=v(xreg.xcore.pgmax)
 
 * divider alone
 xdiv dout dfb dtap 0 fbdiv
