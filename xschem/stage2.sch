@@ -31,10 +31,6 @@ pair's balance. The pair balances where stage 1 does, to within their offsets, s
 window is set against that offset and not against the whole DC error budget.} 2100 -900 0 0 0.2 0.2 {}
 T {down path: U carries I_a - 1.4 I_b, mirrored 60 times onto PG} 2100 -620 0 0 0.2 0.2 {}
 T {up path: O carries I_b - 1.4 I_a, mirrored 60 times into PG} 2100 -320 0 0 0.2 0.2 {}
-T {holds U and O about 100 mV short of conduction with a follower from a
-replica stack at 1/16 bias unit, so a path starts without first charging
-its output gate from a rail; each output then carries about 0.5 uA,
-a fixed share of stage 2's current that the loop absorbs} 3300 -620 0 0 0.2 0.2 {}
 T {PG clamp: when PG passes PGMAX, the gate of the diode-connected 1:50 replica in
 the pass cell carrying 0.25 bias unit, Mxk and Mxo switch off Mo and the up path.
 The pass device then keeps about half its 50 uA floor, clear of the no-load point
@@ -144,32 +140,32 @@ C {lab_pin.sym} 2320 -730 0 1 {name=l69 lab=wt}
 C {lab_pin.sym} 2280 -700 0 0 {name=l70 lab=VREFF}
 C {lab_pin.sym} 2320 -670 0 1 {name=l71 lab=wb}
 C {lab_pin.sym} 2320 -700 0 1 {name=l72 lab=wt}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=Mwda l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -700 0 0 {name=Mwda l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -730 0 1 {name=l73 lab=wa}
 C {lab_pin.sym} 2480 -700 0 0 {name=l74 lab=wa}
 C {lab_pin.sym} 2520 -670 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2520 -700 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=Mwdb l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -700 0 0 {name=Mwdb l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -730 0 1 {name=l77 lab=wb}
 C {lab_pin.sym} 2680 -700 0 0 {name=l78 lab=wb}
 C {lab_pin.sym} 2720 -670 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 2720 -700 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -700 0 0 {name=Mwna l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 -700 0 0 {name=Mwna l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 -730 0 1 {name=l81 lab=wp}
 C {lab_pin.sym} 2880 -700 0 0 {name=l82 lab=wa}
 C {lab_pin.sym} 2920 -670 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 2920 -700 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -800 0 0 {name=Mwp l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -800 0 0 {name=Mwp l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -830 0 1 {name=l85 lab=VIN}
 C {lab_pin.sym} 3080 -800 0 0 {name=l86 lab=wp}
 C {lab_pin.sym} 3120 -770 0 1 {name=l87 lab=wp}
 C {lab_pin.sym} 3120 -800 0 1 {name=l88 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -500 0 0 {name=Mua l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -500 0 0 {name=Mua l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -530 0 1 {name=l89 lab=VIN}
 C {lab_pin.sym} 2080 -500 0 0 {name=l90 lab=wp}
 C {lab_pin.sym} 2120 -470 0 1 {name=l91 lab=u}
 C {lab_pin.sym} 2120 -500 0 1 {name=l92 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -500 0 0 {name=Mub l=1u w=2.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -500 0 0 {name=Mub l=2u w=5.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -530 0 1 {name=l93 lab=u}
 C {lab_pin.sym} 2280 -500 0 0 {name=l94 lab=wb}
 C {lab_pin.sym} 2320 -470 0 1 {name=l95 lab=VSS}
@@ -184,12 +180,12 @@ C {lab_pin.sym} 2720 -530 0 1 {name=l101 lab=PG}
 C {lab_pin.sym} 2680 -500 0 0 {name=l102 lab=u}
 C {lab_pin.sym} 2720 -470 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 2720 -500 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=Mob l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -200 0 0 {name=Mob l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -230 0 1 {name=l105 lab=o}
 C {lab_pin.sym} 2080 -200 0 0 {name=l106 lab=wb}
 C {lab_pin.sym} 2120 -170 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 2120 -200 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -200 0 0 {name=Moa l=1u w=5.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -200 0 0 {name=Moa l=2u w=11.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -230 0 1 {name=l109 lab=VIN}
 C {lab_pin.sym} 2280 -200 0 0 {name=l110 lab=wp}
 C {lab_pin.sym} 2320 -170 0 1 {name=l111 lab=o}
@@ -204,88 +200,48 @@ C {lab_pin.sym} 2720 -230 0 1 {name=l117 lab=VIN}
 C {lab_pin.sym} 2680 -200 0 0 {name=l118 lab=o}
 C {lab_pin.sym} 2720 -170 0 1 {name=l119 lab=PG}
 C {lab_pin.sym} 2720 -200 0 1 {name=l120 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -500 0 0 {name=Mhb l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -530 0 1 {name=l121 lab=VIN}
-C {lab_pin.sym} 3280 -500 0 0 {name=l122 lab=VBP}
-C {lab_pin.sym} 3320 -470 0 1 {name=l123 lab=vk}
-C {lab_pin.sym} 3320 -500 0 1 {name=l124 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -500 0 0 {name=Mh2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 -530 0 1 {name=l125 lab=vk}
-C {lab_pin.sym} 3480 -500 0 0 {name=l126 lab=vk}
-C {lab_pin.sym} 3520 -470 0 1 {name=l127 lab=vk1}
-C {lab_pin.sym} 3520 -500 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -500 0 0 {name=Mh1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 -530 0 1 {name=l129 lab=vk1}
-C {lab_pin.sym} 3680 -500 0 0 {name=l130 lab=vk1}
-C {lab_pin.sym} 3720 -470 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 3720 -500 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -500 0 0 {name=Mhu l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 -530 0 1 {name=l133 lab=VIN}
-C {lab_pin.sym} 3880 -500 0 0 {name=l134 lab=vk}
-C {lab_pin.sym} 3920 -470 0 1 {name=l135 lab=u}
-C {lab_pin.sym} 3920 -500 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -200 0 0 {name=Mgb l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 -230 0 1 {name=l137 lab=ve}
-C {lab_pin.sym} 3280 -200 0 0 {name=l138 lab=VBN}
-C {lab_pin.sym} 3320 -170 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 3320 -200 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -200 0 0 {name=Mg2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -230 0 1 {name=l141 lab=ve1}
-C {lab_pin.sym} 3480 -200 0 0 {name=l142 lab=ve}
-C {lab_pin.sym} 3520 -170 0 1 {name=l143 lab=ve}
-C {lab_pin.sym} 3520 -200 0 1 {name=l144 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -200 0 0 {name=Mg1 l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 -230 0 1 {name=l145 lab=VIN}
-C {lab_pin.sym} 3680 -200 0 0 {name=l146 lab=ve1}
-C {lab_pin.sym} 3720 -170 0 1 {name=l147 lab=ve1}
-C {lab_pin.sym} 3720 -200 0 1 {name=l148 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -200 0 0 {name=Mgo l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3920 -230 0 1 {name=l149 lab=o}
-C {lab_pin.sym} 3880 -200 0 0 {name=l150 lab=ve}
-C {lab_pin.sym} 3920 -170 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 3920 -200 0 1 {name=l152 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 250 0 0 {name=Mxr l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 220 0 1 {name=l153 lab=PGMAX}
-C {lab_pin.sym} 2080 250 0 0 {name=l154 lab=VBN}
-C {lab_pin.sym} 2120 280 0 1 {name=l155 lab=VSS}
-C {lab_pin.sym} 2120 250 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 2120 220 0 1 {name=l121 lab=PGMAX}
+C {lab_pin.sym} 2080 250 0 0 {name=l122 lab=VBN}
+C {lab_pin.sym} 2120 280 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 2120 250 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 400 0 0 {name=Mxt l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 370 0 1 {name=l157 lab=xt}
-C {lab_pin.sym} 2280 400 0 0 {name=l158 lab=VBN}
-C {lab_pin.sym} 2320 430 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 2320 400 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 2320 370 0 1 {name=l125 lab=xt}
+C {lab_pin.sym} 2280 400 0 0 {name=l126 lab=VBN}
+C {lab_pin.sym} 2320 430 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 2320 400 0 1 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 300 0 0 {name=Mxa l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 270 0 1 {name=l161 lab=x}
-C {lab_pin.sym} 2480 300 0 0 {name=l162 lab=PG}
-C {lab_pin.sym} 2520 330 0 1 {name=l163 lab=xt}
-C {lab_pin.sym} 2520 300 0 1 {name=l164 lab=VSS}
+C {lab_pin.sym} 2520 270 0 1 {name=l129 lab=x}
+C {lab_pin.sym} 2480 300 0 0 {name=l130 lab=PG}
+C {lab_pin.sym} 2520 330 0 1 {name=l131 lab=xt}
+C {lab_pin.sym} 2520 300 0 1 {name=l132 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 300 0 0 {name=Mxb l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 270 0 1 {name=l165 lab=xb}
-C {lab_pin.sym} 2680 300 0 0 {name=l166 lab=PGMAX}
-C {lab_pin.sym} 2720 330 0 1 {name=l167 lab=xt}
-C {lab_pin.sym} 2720 300 0 1 {name=l168 lab=VSS}
+C {lab_pin.sym} 2720 270 0 1 {name=l133 lab=xb}
+C {lab_pin.sym} 2680 300 0 0 {name=l134 lab=PGMAX}
+C {lab_pin.sym} 2720 330 0 1 {name=l135 lab=xt}
+C {lab_pin.sym} 2720 300 0 1 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 150 0 0 {name=Mxd l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 120 0 1 {name=l169 lab=VIN}
-C {lab_pin.sym} 2680 150 0 0 {name=l170 lab=xb}
-C {lab_pin.sym} 2720 180 0 1 {name=l171 lab=xb}
-C {lab_pin.sym} 2720 150 0 1 {name=l172 lab=VIN}
+C {lab_pin.sym} 2720 120 0 1 {name=l137 lab=VIN}
+C {lab_pin.sym} 2680 150 0 0 {name=l138 lab=xb}
+C {lab_pin.sym} 2720 180 0 1 {name=l139 lab=xb}
+C {lab_pin.sym} 2720 150 0 1 {name=l140 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 150 0 0 {name=Mxm l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 120 0 1 {name=l173 lab=VIN}
-C {lab_pin.sym} 2480 150 0 0 {name=l174 lab=xb}
-C {lab_pin.sym} 2520 180 0 1 {name=l175 lab=x}
-C {lab_pin.sym} 2520 150 0 1 {name=l176 lab=VIN}
+C {lab_pin.sym} 2520 120 0 1 {name=l141 lab=VIN}
+C {lab_pin.sym} 2480 150 0 0 {name=l142 lab=xb}
+C {lab_pin.sym} 2520 180 0 1 {name=l143 lab=x}
+C {lab_pin.sym} 2520 150 0 1 {name=l144 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 150 0 0 {name=Mxe l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 120 0 1 {name=l177 lab=VIN}
-C {lab_pin.sym} 2980 150 0 0 {name=l178 lab=ENI}
-C {lab_pin.sym} 3020 180 0 1 {name=l179 lab=x}
-C {lab_pin.sym} 3020 150 0 1 {name=l180 lab=VIN}
+C {lab_pin.sym} 3020 120 0 1 {name=l145 lab=VIN}
+C {lab_pin.sym} 2980 150 0 0 {name=l146 lab=ENI}
+C {lab_pin.sym} 3020 180 0 1 {name=l147 lab=x}
+C {lab_pin.sym} 3020 150 0 1 {name=l148 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 150 0 0 {name=Mxk l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 120 0 1 {name=l181 lab=VIN}
-C {lab_pin.sym} 3180 150 0 0 {name=l182 lab=x}
-C {lab_pin.sym} 3220 180 0 1 {name=l183 lab=p2}
-C {lab_pin.sym} 3220 150 0 1 {name=l184 lab=VIN}
+C {lab_pin.sym} 3220 120 0 1 {name=l149 lab=VIN}
+C {lab_pin.sym} 3180 150 0 0 {name=l150 lab=x}
+C {lab_pin.sym} 3220 180 0 1 {name=l151 lab=p2}
+C {lab_pin.sym} 3220 150 0 1 {name=l152 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 150 0 0 {name=Mxo l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 120 0 1 {name=l185 lab=VIN}
-C {lab_pin.sym} 3380 150 0 0 {name=l186 lab=x}
-C {lab_pin.sym} 3420 180 0 1 {name=l187 lab=o}
-C {lab_pin.sym} 3420 150 0 1 {name=l188 lab=VIN}
+C {lab_pin.sym} 3420 120 0 1 {name=l153 lab=VIN}
+C {lab_pin.sym} 3380 150 0 0 {name=l154 lab=x}
+C {lab_pin.sym} 3420 180 0 1 {name=l155 lab=o}
+C {lab_pin.sym} 3420 150 0 1 {name=l156 lab=VIN}
