@@ -35,47 +35,75 @@ set devices {
     x2.Ma   nmos   2     2     1   PG     ISNS2  a
     x2.Mdl  nmos   90    2     9   d      VBN    VSS
     x2.Mal  nmos   90    2     9   a      VBN    VSS
-    x2.Mdd1 pmos   1     2     1   d1     d1     VIN
-    x2.Msr1 pmos   10    2     2   ISNS2  d1     VIN
-    x2.Mbd1 nmos   1     8     1   d1     VBN    VSS
-    x2.Mdd2 nmos   1     2     1   d2     d2     VSS
-    x2.Msr2 nmos   10    2     2   p2     d2     VSS
-    x2.Mbd2 pmos   1     8     1   d2     VBP    VIN
     x2.Mcb  pmos   1     8     1   gcl    VBP    VIN
-    x2.Mdr  pmos   1     0.45  1   d1     RDY    VIN
     x2.Mc1  nmos   2     1     1   gcl    gcl    mcl
     x2.Mcl  nmos   2     1     1   cl     gcl    V1
     x2.Mcs  pmos   2     0.45  1   cl     ENB    VIN
+    x2.Mwt  pmos   12    2     2   wt     VBP    VIN
+    x2.Mwa  pmos   32    1     4   wa     FB     wt
+    x2.Mwb  pmos   32    1     4   wb     VREFF  wt
+    x2.Mwda nmos   2     1     1   wa     wa     VSS
+    x2.Mwdb nmos   2     1     1   wb     wb     VSS
+    x2.Mwna nmos   2     1     1   wp     wa     VSS
+    x2.Mwp  pmos   4     1     1   wp     wp     VIN
+    x2.Mua  pmos   4     1     1   u      wp     VIN
+    x2.Mub  nmos   2.8   1     1   u      wb     VSS
+    x2.Mud  nmos   1     0.45  1   u      u      VSS
+    x2.Mdn  nmos   60    0.45  6   PG     u      VSS
+    x2.Mob  nmos   2     1     1   o      wb     VSS
+    x2.Moa  pmos   5.6   1     1   o      wp     VIN
+    x2.Mod  pmos   2     0.45  1   o      o      VIN
+    x2.Mup  pmos   120   0.45  12  PG     o      VIN
+    x2.Mhb  pmos   1     16    1   vk     VBP    VIN
+    x2.Mh2  nmos   1     1     1   vk     vk     vk1
+    x2.Mh1  nmos   8     0.45  1   vk1    vk1    VSS
+    x2.Mhu  nmos   1     1     1   VIN    vk     u
+    x2.Mgb  nmos   1     16    1   ve     VBN    VSS
+    x2.Mg2  pmos   2     1     1   ve     ve     ve1
+    x2.Mg1  pmos   16    0.45  2   ve1    ve1    VIN
+    x2.Mgo  pmos   2     1     1   VSS    ve     o
+    x2.Mxr  nmos   1     4     1   PGMAX  VBN    VSS
+    x2.Mxt  nmos   1     2     1   xt     VBN    VSS
+    x2.Mxa  nmos   4     1     2   x      PG     xt
+    x2.Mxb  nmos   4     1     2   xb     PGMAX  xt
+    x2.Mxd  pmos   2     1     1   xb     xb     VIN
+    x2.Mxm  pmos   2     1     1   x      xb     VIN
+    x2.Mxe  pmos   1     0.45  1   x      ENI    VIN
+    x2.Mxk  pmos   10    0.45  1   p2     x      VIN
+    x2.Mxo  pmos   4     0.45  1   o      x      VIN
 }
 
 # capacitor  units  side  top plate  bottom plate
 set capacitors {
     Cm1  12  30  V1    VOUT
     Cm2  14  30  PG    VOUT
-    Cc1  1   26  VOUT  d1
-    Cc2  1   26  VOUT  d2
 }
 set cap_pitch 31.8
 set cap_rows 4
 
-# rows, bottom to top: type, well net, then groups interleaved about their centre
+# rows, bottom to top: type, then each well from the left as its net and groups interleaved
+# about their centre
 set rows {
-    {nmos VSS   {x2.Mdl x2.Mal} {x2.Md x2.Ma} {x2.Mi x2.Mf x2.Mc2} {x2.Mc1 x2.Mcl} {x2.Msr2 x2.Mdd2}
-                {x2.Ms} {x2.Mbd1}}
-    {nmos VSS   {x1.Mda x1.Mna x1.Ms1 x1.Mnx x1.Mdb x1.Mnb x1.Msf x1.Mny} {x1.Mc}}
-    {pmos VIN   {x1.Mpa x1.Mof x1.Mpy x1.Mpb x1.Mo1 x1.Mpx} {x1.Mbx x1.Mdx} {x1.Mby x1.Mdy} {x2.Mp x2.Mo}
-                {x2.Msr1 x2.Mdd1} {x1.Mt} {x2.Mu} {x2.Mbd2} {x2.Mcb} {x2.Mdr} {x2.Mcs}}
-    {pmos ISNS1 {x1.Ma x1.Mb}}
+    {nmos {VSS   {x2.Mdl x2.Mal} {x2.Md x2.Ma} {x2.Mi x2.Mf x2.Mc2} {x2.Mc1 x2.Mcl} {x2.Ms}
+                 {x2.Mwna x2.Mwda x2.Mwdb x2.Mub x2.Mob} {x2.Mud x2.Mdn} {x2.Mxa x2.Mxb} {x2.Mxt x2.Mxr}
+                 {x2.Mgb} {x2.Mh2 x2.Mh1 x2.Mhu}}}
+    {nmos {VSS   {x1.Mda x1.Mna x1.Ms1 x1.Mnx x1.Mdb x1.Mnb x1.Msf x1.Mny} {x1.Mc}}}
+    {pmos {VIN   {x1.Mpa x1.Mof x1.Mpy x1.Mpb x1.Mo1 x1.Mpx} {x1.Mbx x1.Mdx} {x1.Mby x1.Mdy} {x2.Mp x2.Mo}
+                 {x1.Mt} {x2.Mu} {x2.Mcb} {x2.Mcs} {x2.Mwt} {x2.Mua x2.Mwp x2.Moa} {x2.Mod x2.Mup}
+                 {x2.Mxd x2.Mxm} {x2.Mxe} {x2.Mxk} {x2.Mxo} {x2.Mhb} {x2.Mg2 x2.Mg1 x2.Mgo}}}
+    {pmos {ISNS1 {x1.Ma x1.Mb}} {wt {x2.Mwa x2.Mwb}}}
 }
 
 # Metal4 spines from the left, VOUT first because it must lie under the first column of capacitors
-set spines {VOUT V1 PG VIN VSS VBP VBN ENB RDY VREFF FB ISNS1 ISNS2 na nb pa pb p2 bx by d1 d2 gcl mcl cl}
-set labelled {VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 V1}
+set spines {VOUT V1 PG VIN VSS VBP VBN ENB RDY VREFF FB ISNS1 ISNS2 ENI PGMAX na nb pa pb p2 bx by
+    gcl mcl cl wt wa wb wp u o vk vk1 ve ve1 x xb}
+set labelled {VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 ENI PGMAX V1}
 
 set part_gap 0.6
 set track_pitch 0.9
 set spine_pitch 1.0
 set band_pitch 3.5
+set well_gap 5.0
 
 # helpers
 proc snap {value} {
@@ -151,23 +179,31 @@ set rows_end $rows_x
 set y 0.0
 set row_index 0
 foreach row $rows {
-    lassign $row row_type well
-    set order {}
-    foreach group [lrange $row 2 end] {
-        set order [concat $order [interleave $group]]
-    }
+    set row_type [lindex $row 0]
+    set wells [lrange $row 1 end]
 
-    # parts, with a dummy tied to the well at each end
-    lassign [lrange $part([lindex $order 0]) 1 2] first_w first_l
-    lassign [lrange $part([lindex $order end]) 1 2] last_w last_l
-    set row_parts [list [list dummy $row_type $first_w $first_l $well $well $well]]
-    foreach name $order {
-        lappend row_parts [concat $name $part($name)]
+    # parts of each well, with a dummy tied to the well at each end
+    set row_parts {}
+    foreach segment $wells {
+        set well [lindex $segment 0]
+        set order {}
+        foreach group [lrange $segment 1 end] {
+            set order [concat $order [interleave $group]]
+        }
+        lassign [lrange $part([lindex $order 0]) 1 2] first_w first_l
+        lassign [lrange $part([lindex $order end]) 1 2] last_w last_l
+        lappend row_parts [list dummy $row_type $first_w $first_l $well $well $well $well]
+        foreach name $order {
+            lappend row_parts [concat $name $part($name) $well]
+        }
+        lappend row_parts [list dummy $row_type $last_w $last_l $well $well $well $well]
     }
-    lappend row_parts [list dummy $row_type $last_w $last_l $well $well $well]
 
     set widest 0
-    set down_nets [list $well]
+    set down_nets {}
+    foreach segment $wells {
+        lappend down_nets [lindex $segment 0]
+    }
     set up_nets {}
     foreach item $row_parts {
         lassign $item name type w l drain gate source
@@ -196,45 +232,58 @@ foreach row $rows {
         dict set up_track $net $y
     }
 
-    # devices and their stubs: {x net from_y}
+    # devices and their stubs: {x net from_y well}, and each well's extent: {net start end}
     set cursor $rows_x
     set down {}
     set up {}
+    set extents {}
     set index 0
     foreach item $row_parts {
-        lassign $item name type w l drain gate source
+        lassign $item name type w l drain gate source well
+        if {![llength $extents] || $well ne [lindex $extents end 0]} {
+            if {[llength $extents]} {
+                lset extents end 2 [expr {$cursor - $part_gap}]
+                set cursor [expr {$cursor - $part_gap + $well_gap}]
+            }
+            lappend extents [list $well $cursor {}]
+        }
         set half [expr {$l / 2.0 + 0.34}]
         set sd [expr {$l / 2.0 + 0.19}]
         set center [expr {$cursor + $half}]
         place [device_cell $type $w $l] [string map {. _} $name]_${row_index}_$index $center $center_y
-        lappend down [list [expr {$center - $sd}] $drain $center_y] [list [expr {$center + $sd}] $source $center_y]
-        lappend up [list $center $gate [expr {$center_y + $w / 2.0 + 0.125}]]
+        lappend down [list [expr {$center - $sd}] $drain $center_y $well] \
+            [list [expr {$center + $sd}] $source $center_y $well]
+        lappend up [list $center $gate [expr {$center_y + $w / 2.0 + 0.125}] $well]
         set cursor [expr {$cursor + 2 * $half + $part_gap}]
         incr index
     }
     set row_end [expr {$cursor - $part_gap}]
+    lset extents end 2 $row_end
     set rows_end [expr {max($rows_end, $row_end + 0.9)}]
 
-    # substrate or well tie along the row, its own stub at the left
-    set tap_x1 [expr {$rows_x - 1.0}]
-    if {$row_type eq "nmos"} {
-        rect hvpsd [expr {$tap_x1 - 0.07}] [expr {$tap_y - 0.15}] [expr {$row_end + 0.07}] [expr {$tap_y + 0.15}]
-        rect hvpsc $tap_x1 [expr {$tap_y - 0.08}] $row_end [expr {$tap_y + 0.08}]
-    } else {
-        rect nwell [expr {$tap_x1 - 0.9}] [expr {$tap_y - 0.9}] [expr {$row_end + 0.9}] \
-            [expr {$center_y + $widest / 2.0 + 0.6}]
-        rect hvnsd [expr {$tap_x1 - 0.07}] [expr {$tap_y - 0.15}] [expr {$row_end + 0.07}] [expr {$tap_y + 0.15}]
-        rect hvnsc $tap_x1 [expr {$tap_y - 0.08}] $row_end [expr {$tap_y + 0.08}]
+    # substrate or well tie under each well, its own stub at the left
+    foreach extent $extents {
+        lassign $extent well start end
+        set tap_x1 [expr {$start - 1.0}]
+        if {$row_type eq "nmos"} {
+            rect hvpsd [expr {$tap_x1 - 0.07}] [expr {$tap_y - 0.15}] [expr {$end + 0.07}] [expr {$tap_y + 0.15}]
+            rect hvpsc $tap_x1 [expr {$tap_y - 0.08}] $end [expr {$tap_y + 0.08}]
+        } else {
+            rect nwell [expr {$tap_x1 - 0.9}] [expr {$tap_y - 0.9}] [expr {$end + 0.9}] \
+                [expr {$center_y + $widest / 2.0 + 0.6}]
+            rect hvnsd [expr {$tap_x1 - 0.07}] [expr {$tap_y - 0.15}] [expr {$end + 0.07}] [expr {$tap_y + 0.15}]
+            rect hvnsc $tap_x1 [expr {$tap_y - 0.08}] $end [expr {$tap_y + 0.08}]
+        }
+        rect m1 [expr {$tap_x1 - 0.05}] [expr {$tap_y - 0.13}] [expr {$end + 0.05}] [expr {$tap_y + 0.13}]
+        set tap_x [expr {$start - 0.8}]
+        rect m1 [expr {$tap_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.2}] [expr {$tap_y + 0.2}]
+        via via1 $tap_x $tap_y
+        lappend down [list $tap_x $well $tap_y $well]
     }
-    rect m1 [expr {$tap_x1 - 0.05}] [expr {$tap_y - 0.13}] [expr {$row_end + 0.05}] [expr {$tap_y + 0.13}]
-    set tap_x [expr {$rows_x - 0.8}]
-    rect m1 [expr {$tap_x - 0.2}] [expr {$tap_y - 0.2}] [expr {$tap_x + 0.2}] [expr {$tap_y + 0.2}]
-    via via1 $tap_x $tap_y
-    lappend down [list $tap_x $well $tap_y]
 
     # Metal2 stubs
     foreach stub $down {
-        lassign $stub sx net from_y
+        lassign $stub sx net from_y well
         set track_y [dict get $down_track $net]
         rect m2 [expr {$sx - 0.1}] [expr {$track_y - 0.15}] [expr {$sx + 0.1}] [expr {$from_y + 0.15}]
         via via2 $sx $track_y
@@ -285,7 +334,12 @@ foreach {cap units side top_net bottom_net} $capacitors {
         lappend singles $cap $side $top_net $bottom_net
     }
 }
-set band_count [expr {[llength $arrays] / 5 + [llength $singles] / 4 + 1}]
+
+# one band for each array, each single unit and the single units' shared top plate
+set band_count [expr {[llength $arrays] / 5 + [llength $singles] / 4}]
+if {[llength $singles]} {
+    incr band_count
+}
 set array_y [expr {$y + 9.0 + $band_pitch * ($band_count - 1)}]
 
 # drops to the band under the array: {net layer x end}
@@ -355,7 +409,9 @@ foreach {cap side top_net bottom_net} $singles {
     }
     incr r
 }
-lappend drops {*}$single_drops $top_drop
+if {[llength $singles]} {
+    lappend drops {*}$single_drops $top_drop
+}
 
 # the band under the array, one line per drop, each from its spine
 set band_y [expr {$array_y - 4.0}]
