@@ -84,19 +84,24 @@ set cap_rows 4
 # rows, bottom to top: type, then each well from the left as its net and groups interleaved
 # about their centre
 set rows {
-    {nmos {VSS   {x2.Mdl x2.Mal} {x2.Md x2.Ma} {x2.Mi x2.Mf x2.Mc2} {x2.Mc1 x2.Mcl} {x2.Ms}
-                 {x2.Mwna x2.Mwda x2.Mwdb x2.Mub x2.Mob} {x2.Mud x2.Mdn} {x2.Mxa x2.Mxb} {x2.Mxt x2.Mxr}
-                 {x2.Mgb} {x2.Mh2 x2.Mh1 x2.Mhu}}}
+    {nmos {VSS   {x2.Mdl x2.Mal} {x2.Md x2.Ma} {x2.Mi x2.Mf x2.Mc2} {x2.Mc1 x2.Mcl} {x2.Ms} {x2.Mgb}
+                 {x2.Mxt x2.Mxr} {x2.Mxa x2.Mxb} {x2.Mwna x2.Mwda x2.Mwdb x2.Mub x2.Mob} {x2.Mud x2.Mdn}
+                 {x2.Mh2 x2.Mh1 x2.Mhu}}}
     {nmos {VSS   {x1.Mda x1.Mna x1.Ms1 x1.Mnx x1.Mdb x1.Mnb x1.Msf x1.Mny} {x1.Mc}}}
     {pmos {VIN   {x1.Mpa x1.Mof x1.Mpy x1.Mpb x1.Mo1 x1.Mpx} {x1.Mbx x1.Mdx} {x1.Mby x1.Mdy} {x2.Mp x2.Mo}
-                 {x1.Mt} {x2.Mu} {x2.Mcb} {x2.Mcs} {x2.Mwt} {x2.Mua x2.Mwp x2.Moa} {x2.Mod x2.Mup}
-                 {x2.Mxd x2.Mxm} {x2.Mxe} {x2.Mxk} {x2.Mxo} {x2.Mhb} {x2.Mg2 x2.Mg1 x2.Mgo}}}
+                 {x1.Mt} {x2.Mu} {x2.Mcb} {x2.Mcs} {x2.Mhb} {x2.Mwt} {x2.Mxd x2.Mxm} {x2.Mxe} {x2.Mxk}
+                 {x2.Mxo} {x2.Mua x2.Mwp x2.Moa} {x2.Mod x2.Mup} {x2.Mg2 x2.Mg1 x2.Mgo}}}
     {pmos {ISNS1 {x1.Ma x1.Mb}} {wt {x2.Mwa x2.Mwb}}}
 }
 
 # Metal4 spines from the left, VOUT first because it must lie under the first column of capacitors
 set spines {VOUT V1 PG VIN VSS VBP VBN ENB RDY VREFF FB ISNS1 ISNS2 ENI PGMAX na nb pa pb p2 bx by
-    gcl mcl cl wt wa wb wp u o vk vk1 ve ve1 x xb}
+    gcl mcl cl}
+
+# Stage 2's window, fast paths, keepers and clamp have their spines among their own devices.
+# Run from the left edge, their wires put about 100 fF on each of these nodes, and the
+# load-step undershoot at 1 nF tripled.
+set inner_spines {wt wa wb wp u o vk vk1 ve ve1 x xb}
 set labelled {VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 ENI PGMAX V1}
 
 set part_gap 0.6
@@ -178,6 +183,7 @@ set rows_end $rows_x
 # it, and the channel centre 0.095 um below the cell origin.
 set y 0.0
 set row_index 0
+set tracks {}
 foreach row $rows {
     set row_type [lindex $row 0]
     set wells [lrange $row 1 end]
@@ -295,25 +301,54 @@ foreach row $rows {
         via via2 $sx $track_y
     }
 
-    # Metal3 tracks, from the net's spine to its last stub
-    foreach {tracks stubs} [list $down_track $down $up_track $up] {
-        dict for {net track_y} $tracks {
+    # Metal3 tracks, drawn once every spine has its place: {net y stub_xs}
+    foreach {channel stubs} [list $down_track $down $up_track $up] {
+        dict for {net track_y} $channel {
             set xs {}
             foreach stub $stubs {
                 if {[lindex $stub 1] eq $net} { lappend xs [lindex $stub 0] }
             }
-            if {[info exists spine_x($net)]} {
-                lappend xs $spine_x($net)
-                via via3 $spine_x($net) $track_y
-                lappend spine_ys($net) $track_y
-            }
-            set xs [lsort -real $xs]
-            rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$track_y - 0.2}] \
-                [expr {[lindex $xs end] + 0.25}] [expr {$track_y + 0.2}]
+            lappend tracks [list $net $track_y $xs]
+            lappend stub_xs($net) {*}$xs
         }
     }
     set y [expr {$y + 2.0}]
     incr row_index
+}
+
+# Inner spines stand at the median of their net's stubs, moved right until they keep a spine
+# pitch from the net's own Via2s and from the other spines.
+foreach net $inner_spines {
+    set xs [lsort -real $stub_xs($net)]
+    set taken $xs
+    foreach {other other_x} [array get spine_x] {
+        lappend taken $other_x
+    }
+    set x [lindex $xs [expr {[llength $xs] / 2}]]
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach other_x $taken {
+            if {abs($other_x - $x) < $spine_pitch} {
+                set clear 0
+                set x [expr {$x + 0.25}]
+                break
+            }
+        }
+    }
+    set spine_x($net) $x
+}
+
+foreach track $tracks {
+    lassign $track net track_y xs
+    if {[info exists spine_x($net)]} {
+        lappend xs $spine_x($net)
+        via via3 $spine_x($net) $track_y
+        lappend spine_ys($net) $track_y
+    }
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$track_y - 0.2}] \
+        [expr {[lindex $xs end] + 0.25}] [expr {$track_y + 0.2}]
 }
 
 # Tracks of one net in two channels meet only at its spine, so a diode's gate and drain would
@@ -437,7 +472,7 @@ via via4 $x [expr {$array_y - 4.0}]
 lappend spine_ys($net) [expr {$array_y - 4.0}]
 
 # spines, labelled at their feet
-foreach net $spines {
+foreach net [concat $spines $inner_spines] {
     set ys [lsort -real $spine_ys($net)]
     set x $spine_x($net)
     rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.25}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.25}]
