@@ -42,26 +42,18 @@ set devices {
     x2.Mwt  pmos   12    2     2   wt     VBP    VIN
     x2.Mwa  pmos   32    1     4   wa     FB     wt
     x2.Mwb  pmos   32    1     4   wb     VREFF  wt
-    x2.Mwda nmos   2     1     1   wa     wa     VSS
-    x2.Mwdb nmos   2     1     1   wb     wb     VSS
-    x2.Mwna nmos   2     1     1   wp     wa     VSS
-    x2.Mwp  pmos   4     1     1   wp     wp     VIN
-    x2.Mua  pmos   4     1     1   u      wp     VIN
-    x2.Mub  nmos   2.8   1     1   u      wb     VSS
+    x2.Mwda nmos   4     2     1   wa     wa     VSS
+    x2.Mwdb nmos   4     2     1   wb     wb     VSS
+    x2.Mwna nmos   4     2     1   wp     wa     VSS
+    x2.Mwp  pmos   8     2     1   wp     wp     VIN
+    x2.Mua  pmos   8     2     1   u      wp     VIN
+    x2.Mub  nmos   5.6   2     1   u      wb     VSS
     x2.Mud  nmos   1     0.45  1   u      u      VSS
     x2.Mdn  nmos   60    0.45  6   PG     u      VSS
-    x2.Mob  nmos   2     1     1   o      wb     VSS
-    x2.Moa  pmos   5.6   1     1   o      wp     VIN
+    x2.Mob  nmos   4     2     1   o      wb     VSS
+    x2.Moa  pmos   11.2  2     1   o      wp     VIN
     x2.Mod  pmos   2     0.45  1   o      o      VIN
     x2.Mup  pmos   120   0.45  12  PG     o      VIN
-    x2.Mhb  pmos   1     16    1   vk     VBP    VIN
-    x2.Mh2  nmos   1     1     1   vk     vk     vk1
-    x2.Mh1  nmos   8     0.45  1   vk1    vk1    VSS
-    x2.Mhu  nmos   1     1     1   VIN    vk     u
-    x2.Mgb  nmos   1     16    1   ve     VBN    VSS
-    x2.Mg2  pmos   2     1     1   ve     ve     ve1
-    x2.Mg1  pmos   16    0.45  2   ve1    ve1    VIN
-    x2.Mgo  pmos   2     1     1   VSS    ve     o
     x2.Mxr  nmos   1     4     1   PGMAX  VBN    VSS
     x2.Mxt  nmos   1     2     1   xt     VBN    VSS
     x2.Mxa  nmos   4     1     2   x      PG     xt
@@ -84,13 +76,12 @@ set cap_rows 4
 # rows, bottom to top: type, then each well from the left as its net and groups interleaved
 # about their centre
 set rows {
-    {nmos {VSS   {x2.Mdl x2.Mal} {x2.Md x2.Ma} {x2.Mi x2.Mf x2.Mc2} {x2.Mc1 x2.Mcl} {x2.Ms} {x2.Mgb}
-                 {x2.Mxt x2.Mxr} {x2.Mxa x2.Mxb} {x2.Mwna x2.Mwda x2.Mwdb x2.Mub x2.Mob} {x2.Mud x2.Mdn}
-                 {x2.Mh2 x2.Mh1 x2.Mhu}}}
+    {nmos {VSS   {x2.Mdl x2.Mal} {x2.Md x2.Ma} {x2.Mi x2.Mf x2.Mc2} {x2.Mc1 x2.Mcl} {x2.Ms}
+                 {x2.Mxt x2.Mxr} {x2.Mxa x2.Mxb} {x2.Mwna x2.Mwda x2.Mwdb x2.Mub x2.Mob} {x2.Mud x2.Mdn}}}
     {nmos {VSS   {x1.Mda x1.Mna x1.Ms1 x1.Mnx x1.Mdb x1.Mnb x1.Msf x1.Mny} {x1.Mc}}}
     {pmos {VIN   {x1.Mpa x1.Mof x1.Mpy x1.Mpb x1.Mo1 x1.Mpx} {x1.Mbx x1.Mdx} {x1.Mby x1.Mdy} {x2.Mp x2.Mo}
-                 {x1.Mt} {x2.Mu} {x2.Mcb} {x2.Mcs} {x2.Mhb} {x2.Mwt} {x2.Mxd x2.Mxm} {x2.Mxe} {x2.Mxk}
-                 {x2.Mxo} {x2.Mua x2.Mwp x2.Moa} {x2.Mod x2.Mup} {x2.Mg2 x2.Mg1 x2.Mgo}}}
+                 {x1.Mt} {x2.Mu} {x2.Mcb} {x2.Mcs} {x2.Mwt} {x2.Mxd x2.Mxm} {x2.Mxe} {x2.Mxk}
+                 {x2.Mxo} {x2.Mua x2.Mwp x2.Moa} {x2.Mod x2.Mup}}}
     {pmos {ISNS1 {x1.Ma x1.Mb}} {wt {x2.Mwa x2.Mwb}}}
 }
 
@@ -98,10 +89,10 @@ set rows {
 set spines {VOUT V1 PG VIN VSS VBP VBN ENB RDY VREFF FB ISNS1 ISNS2 ENI PGMAX na nb pa pb p2 bx by
     gcl mcl cl}
 
-# Stage 2's window, fast paths, keepers and clamp have their spines among their own devices.
+# Stage 2's window, fast paths and clamp have their spines among their own devices.
 # Run from the left edge, their wires put about 100 fF on each of these nodes, and the
 # load-step undershoot at 1 nF tripled.
-set inner_spines {wt wa wb wp u o vk vk1 ve ve1 x xb}
+set inner_spines {wt wa wb wp u o x xb}
 set labelled {VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 ENI PGMAX V1}
 
 set part_gap 0.6
