@@ -1,10 +1,12 @@
 icereg main function with switching logic on the output
 .param vdd=1.65 iload=5m cdom=1n icells=2u ipulse=2.5m
-.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 trtol=1 rshunt=1e12
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 trtol=1 rshunt=1e12
 * The run stops with a time step too small at some corners, in start-up or at a clock
 * edge, with the default tolerances. These are the settings with which every corner ran
 * through; the 1e12 ohm shunt on every node was added when ss_hot stopped at the first
-* domain pulse. The note "Function benches stopped in the transient" lists what else was tried.
+* domain pulse. chgtol=1e-15 kept the clock edges through at 8 minutes a run; chgtol=1e-13
+* with the breakpoints of Vpace, as in functt, does so in about 3.5 minutes. The note
+* "Function benches stopped in the transient" lists what else was tried.
 
 .include spice/icereg.spice
 .include benches/domain.spice
@@ -39,6 +41,11 @@ Bpulses pulseload 0 i = 4*ipulse*v(shape)*tanh(v(pulseload)/50m)
 * clock, 10 MHz from 16 us
 Vclock clocksource 0 pulse(0 1.2 16u 1n 1n 49n 100n)
 Rclock clocksource clockin 100
+
+* step control at the clock edges, as in functt
+Vpace pace 0 pwl(0 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.75n 0 0.95n 0
++ 50.3n 0 50.4n 0 50.5n 0 50.6n 0 50.75n 0 50.95n 0 100n 0) r=0 td=16u
+Rpace pace 0 1k
 
 .control
 set num_threads=1

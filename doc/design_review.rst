@@ -194,10 +194,11 @@ the final sign-off run named in the README (schematic, with erramp extracted).
    * - D3
      - functt with 100 MHz pulses was said to overrun CI.
      - medium
-     - None built. functt takes about 26 minutes at tt with the domain's
-       pulses and sets CI's length: the whole CI run on a clean clone took 26
-       minutes, with the other benches beside it. trtol=20 would cut it but
-       stopped the run with a time step too small, so its limit is 40 minutes.
+     - functt works the pulses out from the time, so they set no breakpoints,
+       relaxes chgtol to 1e-12 and puts breakpoints where the clock buffer and
+       the flip-flops switch (failure note "Function benches stopped in the
+       transient"). It takes under 10 minutes at tt instead of 30, and its
+       limit is 15 minutes.
      - CI log of functt
    * - D4
      - A PULSE source starts at its initial value, so the pulse share arrived

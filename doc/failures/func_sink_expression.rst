@@ -64,3 +64,30 @@ as functt has, let it run through at all four corners, with the output within 8.
 9.2 mV of 1.2 V (copies of the sign-off's func decks with the option added, scratch
 runs, not kept). gmin=1e-11, a 1 ns largest step or reltol=5e-5 each also ran through
 at ss_hot; maxord=2 did not.
+
+Clock edges, seen in functt
+---------------------------
+functt took 30 minutes at tt, and about half of its 500 000 time points sat in the first
+5 ns after a clock edge, where chgtol=1e-15 held the step near 5 ps. With a looser
+chgtol it stopped again, each time 0.3 to 0.9 ns into a clock edge. We ran such a
+stopped copy with floating-point traps: the first invalid operation was a square root of
+a negative number inside PSP, for the clock inverter of a flip-flop (xdivide.xn2), in an
+iteration that had already put its drain at -3.9e8 V. A long step across the point where
+the clock buffer starts to switch (40 ps and more in the runs that stopped) lets the
+Newton iterations run away. From then on every node is NaN and each retry with a shorter
+step fails the same way, so node vin is only the first node ngspice checks.
+
+functt now sets chgtol=1e-12 and has a source with no load (Vpace) whose corners are
+breakpoints at 0.3, 0.4, 0.5, 0.6, 0.75 and 0.95 ns into each clock edge. After each one
+ngspice restarts with a tenth of the step, so the switching does not fall inside a long
+one. Without such breakpoints, chgtol from 1e-14 to 1e-12 stopped in all five full runs,
+between 6.6 and 67 us. Corners 0.25 ns apart in the clock itself did not help (stops at
+0.3 and 59 us), and breakpoints from 0.25 to 0.55 ns only left one stop at 42.45 us, 0.9
+ns into an edge. The pulses of the domain are worked out from the time, so they set no
+breakpoints, and the 1 ns largest step resolves their edges. functt runs in under 10
+minutes at tt with 48.36 dB (48.42 dB before), and the no-ripple run leaves 0.03 uV in
+the 10 kHz bin. func takes the same breakpoints with chgtol=1e-13 and keeps its pulse
+source. It ran in 8 minutes a corner and now takes 3 to 3.5, with vout_dev_mv 0.2 to 0.4
+mV higher; chgtol=1e-12 took 2.5 minutes but moved it by up to 0.9 mV (ff_cold). Like
+the settings above, these are what make the present netlists run: a change to a block or
+to the domain can bring the stop back.

@@ -125,8 +125,8 @@ between wide Metal2 to Metal5 lines (at least 0.24 um) and 0.6 um where width an
 
 The no-ripple functt run, recorded once outside CI (`signoff sim signoff/icereg.toml functt
 --corner tt --at ripple=0`, erramp extracted): with the nominal domain switching and no
-ripple on the supply, the output's 10 kHz bin holds 0.96 uV (below 0.05 mV), so the window
-holds no switch-on; with 50 mV of ripple the output's bin holds 190 uV (48.4 dB).
+ripple on the supply, the output's 10 kHz bin holds 0.03 uV (below 0.05 mV), so the window
+holds no switch-on; with 50 mV of ripple the output's bin holds 191 uV (48.4 dB).
 
 The crossings (slow and cold, fast and hot at low supply, and each device corner against
 the other passives' corner) are run by `make crossings` outside CI; its record, Crossings,
