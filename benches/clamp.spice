@@ -33,10 +33,10 @@ Ipush 0 vout pwl(0 0 1 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vout clampvin vclampsupply#branch xclamp.g @n.xclamp.xms.nsg13_hv_nmos[ids] @n.xclamp.xmpu.nsg13_hv_pmos[ids] @n.xclamp.xmlb.nsg13_hv_pmos[ids] @n.xclamp.xmlc.nsg13_hv_nmos[ids] @n.xclamp.xmrep.nsg13_hv_nmos[ids] @n.xclamp.xme1.nsg13_hv_nmos[ids]
+save vout clampvin vclampsupply#branch xclamp.g @n.xclamp.xms.nsg13_hv_nmos[ids] @n.xclamp.xmpu.nsg13_hv_pmos[ids] @n.xclamp.xmlb.nsg13_hv_pmos[ids] @n.xclamp.xmlc.nsg13_hv_nmos[ids] @n.xclamp.xmrep.nsg13_hv_nmos[ids] @n.xclamp.xme1.nsg13_hv_nmos[ids] @n.xclamp.xmdn.nsg13_hv_nmos[ids]
 tran 5n 42u 0
 let shunt = @n.xclamp.xms.nsg13_hv_nmos[ids]
-let drive = @n.xclamp.xmpu.nsg13_hv_pmos[ids] + @n.xclamp.xmlb.nsg13_hv_pmos[ids] - @n.xclamp.xmlc.nsg13_hv_nmos[ids] - @n.xclamp.xmrep.nsg13_hv_nmos[ids] - @n.xclamp.xme1.nsg13_hv_nmos[ids]
+let drive = @n.xclamp.xmpu.nsg13_hv_pmos[ids] + @n.xclamp.xmlb.nsg13_hv_pmos[ids] - @n.xclamp.xmlc.nsg13_hv_nmos[ids] - @n.xclamp.xmrep.nsg13_hv_nmos[ids] - @n.xclamp.xme1.nsg13_hv_nmos[ids] - @n.xclamp.xmdn.nsg13_hv_nmos[ids]
 let clampsupply = -i(vclampsupply)
 
 * VOUT held at 1.236 V, 24 to 29 us after EN
@@ -64,34 +64,39 @@ else
   echo "clamp: VOUT was not held at 1.236 V and 1.30 V, so the held figures are not printed"
 end
 
-* release run: VOUT near 1.2 V from 1.24 V through 1 kohm, then 5 mA pushed in with a 10 ns
-* edge at 20 us; EN stays high.
+* release run: VOUT near 1.2 V from 1.24 V through 1 kohm, 5 mA pushed in with a 10 ns edge
+* at 20 us and taken away again at 26 us; EN stays high.
 alter @vhold[pwl] = [ 0 0 1u 0 16u 1.24 ]
 alter rhold 1k
-alter @ipush[pwl] = [ 0 0 20u 0 20.01u 5m ]
+alter @ipush[pwl] = [ 0 0 20u 0 20.01u 5m 26u 5m 26.01u 0 ]
 tran 1n 30u 0
 let shunt = @n.xclamp.xms.nsg13_hv_nmos[ids]
-let drive = @n.xclamp.xmpu.nsg13_hv_pmos[ids] + @n.xclamp.xmlb.nsg13_hv_pmos[ids] - @n.xclamp.xmlc.nsg13_hv_nmos[ids] - @n.xclamp.xmrep.nsg13_hv_nmos[ids] - @n.xclamp.xme1.nsg13_hv_nmos[ids]
+let drive = @n.xclamp.xmpu.nsg13_hv_pmos[ids] + @n.xclamp.xmlb.nsg13_hv_pmos[ids] - @n.xclamp.xmlc.nsg13_hv_nmos[ids] - @n.xclamp.xmrep.nsg13_hv_nmos[ids] - @n.xclamp.xme1.nsg13_hv_nmos[ids] - @n.xclamp.xmdn.nsg13_hv_nmos[ids]
 meas tran m_start avg v(vout) from=19u to=20u
-meas tran m_max max v(vout) from=20u to=30u
-meas tran m_min min v(vout) from=20.1u to=30u
+meas tran m_max max v(vout) from=20u to=26u
+meas tran m_min min v(vout) from=20.1u to=26u
 meas tran m_t5 when shunt=5m rise=1 from=20u
 meas tran m_drive2 max drive from=20u to=21u
-meas tran m_settled avg v(vout) from=29u to=30u
-meas tran m_shunt_end avg shunt from=29u to=30u
+meas tran m_settled avg v(vout) from=25u to=26u
+meas tran m_shunt_end avg shunt from=25u to=26u
+* let-go: the push is gone, so the shunt must fall away while VOUT returns towards 1.24 V
+meas tran m_letgo when shunt=0.1m fall=1 from=26u
+meas tran m_after min v(vout) from=26u to=30u
 
 let start_v = m_start
 print start_v
-if abs(m_start - 1.2) < 0.01 & m_t5 > 20u
+if abs(m_start - 1.2) < 0.01 & m_t5 > 20u & m_letgo > 26u
   let vout_max_v = m_max
   let vout_min_v = m_min
   let t5_ns = 1e9*(m_t5 - 20u)
   let release_drive_ua = 1e6*m_drive2
   let clamp_v = m_settled
   let shunt_end_ma = 1e3*m_shunt_end
-  print vout_max_v vout_min_v t5_ns release_drive_ua clamp_v shunt_end_ma
+  let letgo_ns = 1e9*(m_letgo - 26u)
+  let after_min_v = m_after
+  print vout_max_v vout_min_v t5_ns release_drive_ua clamp_v shunt_end_ma letgo_ns after_min_v
 else
-  echo "clamp: the release run did not start near 1.2 V or the shunt never reached 5 mA"
+  echo "clamp: the release run did not start near 1.2 V, or the shunt never reached 5 mA or never let go"
 end
 let output = v(vout)
 let gate = v(xclamp.g)
