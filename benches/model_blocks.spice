@@ -32,7 +32,9 @@ Rtap bdiv 0 1e12
 Bhout hout 0 v=v(vout)
 Vout hout bout 0 ac 0
 Bhfb hfb 0 v=v(xreg.fb)
-Vfb hfb bfb 0 ac 0
+Vfb hfb sfb 0 ac 0
+* FB stepped 40 mV down and back, then 40 mV up, for the window paths' charge times
+Vfbstep sfb bfb pwl(0 0 200n 0 201n 40m 1.2u 40m 1.201u 0 2.2u 0 2.201u -40m 3.2u -40m)
 Bhv1 hv1 0 v=v(xreg.xcore.xamp.v1)
 Vv1 hv1 xblk.xcore.xamp.v1 0 ac 0
 Bhpg hpg 0 v=v(xreg.xcore.pg)
@@ -79,7 +81,12 @@ let v1 = v(xreg.xcore.xamp.v1)
 let pg = v(xreg.xcore.pg)
 echo "op vout $&vout vin $&vin fb $&fb vreff $&vreff"
 echo "op v1 $&v1 pg $&pg ipass $&ipass isupply $&isupply"
-echo "op rdiv $&rdiv ratio $&ratio iload $&iload ireplica $&ireplica"
+let pgmax = v(xreg.xcore.pgmax)
+echo "op rdiv $&rdiv ratio $&ratio iload $&iload ireplica $&ireplica pgmax $&pgmax"
+let start = pg - pgmax + 15m
+let stop = pg - pgmax - 15m
+set clampstart = "$&start"
+set clampstop = "$&stop"
 
 * short-circuit currents, each node driven in turn, at 10 kHz
 foreach drive vin vvref vfb vv1 vpg vout vvreff
@@ -89,19 +96,6 @@ foreach drive vin vvref vfb vv1 vpg vout vvreff
     let yre = real(-i($node))
     let yim = imag(-i($node))
     echo "y $drive $node $&yre $&yim"
-  end
-  destroy
-  alter $drive acmag = 0
-end
-
-* PG and VOUT again at 100 kHz, where the dynamic boost into PG has lost part of its gain
-foreach drive vpg vout
-  alter $drive acmag = 1
-  ac lin 1 100k 100k
-  foreach node vout vpg
-    let yre = real(-i($node))
-    let yim = imag(-i($node))
-    echo "y100k $drive $node $&yre $&yim"
   end
   destroy
   alter $drive acmag = 0
@@ -129,6 +123,49 @@ destroy
 dc vv1 0.3 0.3 0.1
 let sink = i(vpg)
 echo "limit2 $&sink"
+destroy
+
+* window paths: FB swept against VREFF, PG's current with V1 held
+dc vfb -0.3 0.3 2m
+let error = v(bfb) - v(xblk.xcore.vreff)
+let current = i(vpg)
+let index = 0
+while index < length(current)
+  let x = error[index]
+  let y = current[index]
+  echo "window $&x $&y"
+  let index = index + 1
+end
+destroy
+
+* PG clamp: PG swept through PGMAX
+dc vpg $clampstart $clampstop -0.2m
+let level = v(xblk.xcore.pg)
+let current = i(vpg)
+let index = 0
+while index < length(current)
+  let x = level[index]
+  let y = current[index]
+  echo "clamp $&x $&y"
+  let index = index + 1
+end
+destroy
+
+* window paths' charge times: PG's current after each step of FB
+tran 1n 3.2u 0 1n
+linearize v(bfb) v(xblk.xcore.vreff) i(vpg)
+let error = v(bfb) - v(xblk.xcore.vreff)
+let current = i(vpg)
+let index = 0
+while index < length(current)
+  let x = time[index]
+  if (x > 150n & x < 1.2u) | (x > 2.15u & x < 3.2u)
+    let y = error[index]
+    let z = current[index]
+    echo "step $&x $&y $&z"
+  end
+  let index = index + 2
+end
 destroy
 
 * transistors' rejection at 10 kHz, referred to the VIN pin

@@ -45,14 +45,16 @@ proc modelbench::deck {template name substitutions parameters} {
     return $path
 }
 
-# one ngspice run; its output, with any error line treated as a failed run
+# One ngspice run; its output, with any error line treated as a failed run. Its notes on
+# stderr go to a file of their own, because they would otherwise break printed lines apart.
 proc modelbench::simulate {path} {
     set log [file rootname $path].log
-    if {[catch {exec ngspice -b [file tail $path] >& $log} message]} {
+    set notes [file rootname $path].err
+    if {[catch {exec ngspice -b [file tail $path] > $log 2> $notes} message]} {
         error "ngspice failed on [file tail $path]: $message"
     }
     set text [slurp $log]
-    if {[regexp -line {^(Error|.*[Ff]atal).*$} $text line]} {
+    if {[regexp -line {^(Error|.*[Ff]atal).*$} "$text\n[slurp $notes]" line]} {
         error "[file tail $path]: $line"
     }
     return $text

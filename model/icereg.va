@@ -6,7 +6,7 @@
 module icereg_model(vin, vout, vss, vref, en);
     inout vin, vout, vss, vref, en;
     electrical vin, vout, vss, vref, en;
-    electrical vreff, fb, v1, pg, mirror, boost;
+    electrical vreff, fb, v1, pg, mirror, down, up;
 
     // operating point of the block runs at full load
     parameter real vinq = 1.65;
@@ -44,8 +44,29 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real vt4 = 0.5;
     parameter real vs4 = 0.05 from (0:inf);
     parameter real cm2 = 20e-12;
-    parameter real cboost = 0;
-    parameter real tauboost = 0 from [0:inf);
+    parameter real cpgout = 0;
+
+    // Error window: the pair's split of its tail as f = u/(1 + |u|^pwin)^(1/pwin), the
+    // rectified paths beyond the edge ewin with their full currents and drain-voltage slopes,
+    // the rectifiers' smoothing as a fraction of the tail, and each rectifier's charge time
+    // and off current
+    parameter real vwos = 0;
+    parameter real vwin = 0.1 from (0:inf);
+    parameter real pwin = 2 from (0:inf);
+    parameter real ewin = 0.2 from (0:1);
+    parameter real idnmax = 300e-6 from [0:inf);
+    parameter real iupmax = 300e-6 from [0:inf);
+    parameter real ldn = 0;
+    parameter real lup = 0;
+    parameter real wsoft = 0.01 from (0:inf);
+    parameter real taudn = 1e-9 from (0:inf);
+    parameter real tauup = 1e-9 from (0:inf);
+    parameter real offdn = 1e-6 from (0:inf);
+    parameter real offup = 1e-6 from (0:inf);
+
+    // PG clamp: Mo and the up path are switched off above VIN - vsgmax
+    parameter real vsgmax = 0.5;
+    parameter real vclamp = 1e-3 from (0:inf);
 
     // pass device as an EKV curve in Vsg, with its output conductance
     parameter real is3 = 1e-3 from (0:inf);
@@ -73,6 +94,7 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real kq = 0;
 
     real igate, ip, share, within, balance, gm1, tau1, i1up, i1down, light, vd, i1, isrc, isink, enable;
+    real u, steer, idown, iup, below;
     real go1, c1, a1, g1in, c1in, c1pg, go2, cpg, g2in, c2in, gout, g3in, c3in, crr, crin, crfb, crpg, cff, cfin, cfr, cfpg;
 
     // EKV interpolation between weak and strong inversion, normalised to the specific current
@@ -101,6 +123,28 @@ module icereg_model(vin, vout, vss, vref, en);
         real headroom;
         begin
             rail = 0.5*(1 + tanh((headroom - 0.1)/0.03));
+        end
+    endfunction
+
+    // smooth rectifier, a fraction wsoft of the tail wide
+    analog function real rectified;
+        input x, width;
+        real x, width;
+        begin
+            rectified = (x > 40*width) ? x : width*ln(1 + exp(x/width));
+        end
+    endfunction
+
+    // Rectifier and mirror of one window path, with the state v as the mirror's current above
+    // its off current w0, in units of the tail. The mirror's gate charges with w = w0 + v, so
+    // v grows as w (drive - v)/tau and a path starts after a dead time that shortens as the
+    // drive grows. A negative drive pulls the gate back down, at a rate set by the drive.
+    analog function real charging;
+        input state, drive, width, off;
+        real state, drive, width, off, passed;
+        begin
+            passed = rectified(drive, width);
+            charging = (off + state)*(passed - state) + (drive - passed)*state;
         end
     endfunction
 
@@ -200,18 +244,29 @@ module icereg_model(vin, vout, vss, vref, en);
         I(v1, vss) <+ c1in*ddt(V(vin, vss)) + c1pg*ddt(V(pg, vss)) + c1*ddt(V(v1, vss));
         I(v1, vout) <+ cm1*ddt(V(v1, vout));
 
-        // stage 2: mirrored input current into PG against the adaptive sink
+        // Error window: the pair splits its tail by FB against VREFF, and each path passes its
+        // share beyond the edge. The down path sinks from PG when FB is low, the up path
+        // sources into it when FB is high, and both are off at the operating point. The down
+        // and up nodes hold each path's mirror current in units of the tail.
+        u = (V(fb, vreff) - vwos)/vwin;
+        steer = u/pow(1 + pow(abs(u) + 1e-9, pwin), 1/pwin);
+        I(down, vss) <+ taudn*ddt(V(down, vss)) - charging(V(down, vss), -steer - ewin, wsoft, offdn);
+        I(up, vss) <+ tauup*ddt(V(up, vss)) - charging(V(up, vss), steer - ewin, wsoft, offup);
+        idown = enable*idnmax*(1 + ldn*(V(pg, vss) - pgq))*V(down, vss)/(1 - ewin);
+        iup = enable*iupmax*(1 + lup*(V(vin, pg) - (vinq - pgq)))*V(up, vss)/(1 - ewin);
+
+        // PG clamp: above VIN - vsgmax, Mo and the up path are switched off
+        below = 0.5*(1 - tanh((V(pg, vss) - V(vin, vss) + vsgmax)/vclamp));
+
+        // stage 2: mirrored input current into PG against the adaptive sink and the window paths
         isrc = is2*ekv((V(v1, vss) - vt2)/vs2);
-        I(vss, pg) <+ isrc*rail(V(vin, pg)) - isink*rail(V(pg, vss));
+        I(vss, pg) <+ (isrc + iup)*below*rail(V(vin, pg)) - (isink + idown)*rail(V(pg, vss));
         I(pg, vss) <+ go2*(V(pg, vss) - pgq) + g2in*(V(vin, vss) - vinq);
         I(pg, vss) <+ c2in*ddt(V(vin, vss)) + cpg*ddt(V(pg, vss));
         I(pg, vout) <+ cm2*ddt(V(pg, vout));
 
-        // Dynamic boost: a fall of VOUT, coupled into the sink's mirror, pulls PG down. It
-        // passes through the high-impedance mirror nodes, so it has a pole of its own. The
-        // boost node holds its current as a voltage across 1 ohm.
-        I(boost, vss) <+ V(boost, vss) - cboost*ddt(V(vout, vss)) + tauboost*ddt(V(boost, vss));
-        I(pg, vss) <+ -V(boost, vss);
+        // PG's drive of VOUT beyond Cm2, one way
+        I(vss, vout) <+ cpgout*ddt(V(pg, vss));
 
         // feedforward: gmf1 from stage 1's crossed mirror, gmf2 from the copy of stage 2's input
         I(vout, vss) <+ kf1*V(mirror, vss) + kf2*isrc;
