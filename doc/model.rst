@@ -11,7 +11,10 @@ Structure
 ---------
 
 The model follows the circuit stage by stage. Internal nodes are VREFF, FB, V1 and PG, as in
-the transistor netlist.
+the transistor netlist. Stage 2 has two fast paths besides its main mirror. They are driven by
+an error window, a second pair of FB against VREFF, and a clamp keeps PG below the level that
+a replica of the pass device sets. The window paths are off at the operating point, so they
+shape only large steps, and the clamp acts only when the loop would turn the pass device off.
 
 .. list-table::
    :header-rows: 1
@@ -28,16 +31,28 @@ the transistor netlist.
        I_lim is i1up or i1down by the sign
      - gm1, tau1, i1up, i1down at light and full load; go1, c1
    * - Stage 2
-     - i2 = is2 · F((V1 − vt2)/vs2) − I_sink into PG, with
+     - i2 = s_clamp · (is2 · F((V1 − vt2)/vs2) + I_up) − I_sink − I_down into PG, with
        I_sink = isink0 + is4 · F((Vsg − vt4)/vs4)
      - is2, vt2, vs2, isink0, is4, vt4, vs4; go2, cpg
+   * - Error window
+     - f = u/(1 + |u|^pwin)^(1/pwin) with u = (V_FB − V_VREFF − vwos)/vwin, the pair's split
+       of its tail from −1 to 1. The down path is driven by y = −f − ewin, the up path by
+       y = f − ewin.
+     - vwos, vwin, pwin, ewin
+   * - Window paths
+     - tau · dv/dt = (w0 + v)(r(y) − v) + (y − r(y)) v, with r(y) = wsoft · ln(1 + e^(y/wsoft));
+       I_down = idnmax (1 + ldn (V_PG − V_PG,q)) v_down/(1 − ewin) and
+       I_up = iupmax (1 + lup (Vsg − Vsg,q)) v_up/(1 − ewin)
+     - idnmax, iupmax, ldn, lup, taudn, tauup, offdn, offup (w0), wsoft
+   * - PG clamp
+     - s_clamp = ½ (1 − tanh((V_PG − V_IN + vsgmax)/vclamp))
+     - vsgmax, vclamp
    * - Feedforward
      - gmf1 = kf1 · i1 and gmf2 = kf2 · is2 F(...) sink from VOUT
      - kf1, kf2
    * - Compensation
-     - Cm1 between V1 and VOUT, Cm2 between PG and VOUT, and the dynamic boost
-       −s·cboost/(1 + s·tauboost) · V_OUT into PG
-     - cm1, cm2, cboost, tauboost
+     - Cm1 between V1 and VOUT, Cm2 between PG and VOUT, and cpgout from PG into VOUT only
+     - cm1, cm2, cpgout
    * - Output node
      - COUT, the divider (rtop, rbot), the bleed floor, and {cdom} from the bench
      - cout, rtop, rbot, ifloor, gout
@@ -47,6 +62,23 @@ the transistor netlist.
    * - Supply paths
      - conductance and capacitance from VIN into V1, PG and VOUT
      - g1in, c1in, g2in, c2in, g3in, c3in
+
+The window paths follow the circuit. The pair's tail current is steered by FB against VREFF,
+each side is mirrored into a rectifier that passes its own share less 1.4 times the other's,
+and the rest is mirrored 60 times into PG. The split f stands for the pair's currents, and a
+path's full current idnmax or iupmax (the tail current times the mirror gain) is reached at
+f = 1. The rectifier passes f beyond ewin, which is the window's edge in units of f, about
+19 mV of FB at tt. The state v of each path is the mirror's current above its off current w0,
+in units of the tail. Its equation is that of the mirror's gate charged by the rectified
+current: from the off current the path grows as a logistic curve, so it starts after a dead
+time that shortens as the drive grows, and a negative drive pulls it back down at once. This
+dead time (at tt about 40 ns for the down path and 70 ns for the up path after a 40 mV step)
+sets the ringing after a load step. A lag of fixed length does not serve here: one first-order
+lag gave too little ringing, and three in cascade let it grow into a lasting oscillation.
+
+The PG clamp stands for the comparator that switches off Mo and the up path while PG is above
+PGMAX. Its level follows VIN, as the diode-connected replica does. The feedforward copy gmf2 is
+driven by V1 directly, so the clamp leaves it on.
 
 Bias follows the load as in the circuit. gm1, tau1 and stage 1's limits are interpolated in the
 gate-set pass current between the light-load and full-load block runs (tau1 as a rate), the
@@ -62,10 +94,17 @@ runs, at the corner it is given, benches/model_blocks.spice at 0.1 mA and at 5 m
 the transistor regulator sets the operating point, and a second copy of the core has VREFF, FB,
 V1, PG and VOUT held at the same voltages by sources that follow the first. Each node is then
 driven in turn at 10 kHz, and the currents in the holding sources are the admittances between
-the nodes. PG and VOUT are driven once more at 100 kHz for the boost's pole. The pass device and
-its stage-2 replica are run alone at the same bias, FB is swept by ±0.3 V for stage 1's limits,
-and V1 is lowered by 0.3 V for the sink current. measure/modelfit.tcl splits every admittance
-into the model's own terms and a residual:
+the nodes. The pass device and its stage-2 replica are run alone at the same bias, FB is swept
+by ±0.3 V for stage 1's limits, and V1 is lowered by 0.3 V for the sink current. For stage 2's
+new parts the open copy is run three more times with V1 and PG held, reading the current in
+PG's holding source:
+
+- FB is swept from −0.3 to 0.3 V against VREFF in 2 mV steps, for the window and its paths;
+- PG is swept through PGMAX (±15 mV in 0.2 mV steps), for the clamp;
+- FB is stepped 40 mV down and back, then 40 mV up, with 1 ns edges, for the paths' dead
+  times.
+
+measure/modelfit.tcl splits every admittance into the model's own terms and a residual:
 
 - gm1 and tau1 from V1's current when FB is driven, as −gm1/(1 + jω·tau1);
 - gm3 and gds3 from the pass device alone, and the EKV pass curve through both operating points
@@ -74,12 +113,25 @@ into the model's own terms and a residual:
   and its slope from the replica's own transconductance, since the replica stays saturated when
   the pass device nears triode at 1.5 V;
 - stage 2's EKV curve through the two balance points of V1 with the slope gm2;
-- Cm2 (with the pass device's gate-drain capacitance) from PG's drive of VOUT, and the boost from
-  what VOUT's drive of PG has beyond it;
+- Cm2 from VOUT's drive of PG, and cpgout from what PG's drive of VOUT has beyond it. The
+  difference, about 2.7 pF at tt, is mostly the pass device's drain charge following its gate,
+  which a capacitor cannot give both ways;
+- the window's shape (vwos, vwin, pwin, ewin) by a Nelder-Mead search on the full-load FB sweep,
+  with both paths' full currents fitted by least squares at each step. The light-load sweep,
+  with the same shape, gives ldn and lup, since PG sits higher there;
+- each path's charge time tau and off current w0 from the times at which its current reaches
+  20% and 80% of its final value after a step. With w1 = r(y) + w0 the time to w is
+  (tau/w1) ln((1/w0 − 1/w1)/(1/w − 1/w1)), so the ratio of the two times gives w0 and either
+  time then gives tau;
+- the clamp's level from the 50% point of the step in PG's current as Mo is switched off
+  (vsgmax is VIN less that level), and vclamp from its 10 and 90% points, which lie
+  vclamp · ln 9 apart on a tanh step;
 - each residual conductance and capacitance as what is left of its admittance once the terms
   above are taken out, at each of the two loads. The model interpolates them linearly in the
   pass current. An output conductance that comes out below zero (go2 at light load, where the
   replica split is least exact) is held at zero.
+
+wsoft is not fitted. It only rounds the rectifiers' corners, at 1% of the tail.
 
 tests/modelfit.test builds a pair of block runs from chosen parameters with the model's own
 equations and checks that each comes back.
@@ -89,13 +141,14 @@ Agreement with the transistors
 
 The bench prints the model's rejection at 10 kHz, 5 mA and 1 nF beside the transistors' (from
 the same deck) and their difference, psrr_10k_err_db, held to at most 3 dB by the model_match
-row. It prints the same comparison at 0.1 mA (psrr_10k_light_err_db), which no row holds. It also runs the ldstep bench's deck on transistors and the same step on the model, and
-prints both undershoots. Load profiles are recorded only at corners where the two agree within
-20%. The model's feedforward ratios kf1 and kf2 come from the extracted erramp in place, and the
-rows model_gmf1_ratio and model_gmf2_ratio hold them within 10% of 1.
+row. It prints the same comparison at 0.1 mA (psrr_10k_light_err_db), which no row holds. It
+also runs the ldstep bench's deck on transistors and the same step on the model, and prints
+both undershoots. Load profiles are recorded only at corners where the two agree within 20%.
+The model's feedforward ratios kf1 and kf2 come from the erramp in place, and the rows
+model_gmf1_ratio and model_gmf2_ratio hold them within 10% of 1.
 
-In `signoff sim signoff/icereg.toml model --corner tt,ss_hot,ss_cold,ff_cold` at commit
-0c558ac (erramp extracted, other blocks from schematics):
+In `signoff sim signoff/icereg.toml model` at commit 86a63ea (erramp extracted unless noted,
+other blocks from schematics):
 
 .. list-table::
    :header-rows: 1
@@ -106,37 +159,71 @@ In `signoff sim signoff/icereg.toml model --corner tt,ss_hot,ss_cold,ff_cold` at
      - Undershoot, model / ldstep (mV)
      - kf1, kf2
    * - tt
-     - 48.34 / 48.34
-     - 42.15 / 42.01
-     - 81.5 / 91.1
-     - 0.999, 0.987
+     - 48.45 / 48.44
+     - 40.83 / 40.72
+     - 82.9 / 113.0
+     - 0.999, 0.985
+   * - tt, erramp schematic
+     - 48.52 / 48.51
+     - 40.70 / 40.70
+     - 79.2 / 76.3
+     - 0.999, 0.982
    * - ss_hot
-     - 46.51 / 46.49
-     - 39.21 / 39.53
-     - 106.9 / 120.6
-     - 0.981, 0.992
+     - 47.13 / 47.10
+     - 36.27 / 37.20
+     - 103.9 / 104.7
+     - 0.981, 0.989
    * - ss_cold
-     - 55.72 / 55.69
-     - 37.06 / 37.11
-     - 77.9 / 92.2
-     - 0.992, 1.018
-   * - ff_cold
-     - 50.46 / 50.45
-     - 45.52 / 45.35
-     - 63.0 / 70.6
-     - 1.000, 0.978
+     - 56.20 / 56.17
+     - 36.62 / 36.67
+     - 79.4 / 100.0
+     - 0.992, 1.017
 
-The rejection agrees within 0.03 dB at 5 mA and within 0.33 dB at 0.1 mA. The undershoot on
-the model is 10 to 16% smaller.
+ff_cold has no figures. At 1.8 V, 0.1 mA and 1 nF the transistor regulator does not settle: in
+a run from power-up VOUT still swings between 0.69 and 1.28 V at 100 to 120 us, in bursts near
+10 MHz, so the operating point of the light-load block run never converges and the bench stops
+at its 10 minutes.
+
+Where the overshoot clamp stays off, the undershoot agrees within 4% (tt with the erramp
+schematic, ss_hot). At tt with the extracted erramp and at ss_cold the first dip still agrees
+(it reaches 1.118 V on both at tt, 1.121 V against 1.116 V at ss_cold), but the ringing that
+follows reaches the clamp's threshold and its shunt pulls VOUT down further. With the shunt's
+drain lifted off VOUT in a scratch copy of the netlist, the ldstep deck gives 80.7 mV at tt and
+83.8 mV at ss_cold, within 3 and 5% of the model. The dip that the clamp causes also depends on
+the time step: the same tt step with a 1 ns limit instead of 10 ns gave 136 mV.
+
+Fitted window and clamp at tt (extracted erramp), as an example:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - idnmax, iupmax
+     - 278 µA, 346 µA
+   * - vwos, vwin, pwin, ewin
+     - −0.72 mV, 136 mV, 3.69, 0.138 (edge at ±18.7 mV)
+   * - ldn, lup
+     - 0.26 /V, 0.06 /V
+   * - taudn, offdn
+     - 0.69 ns, 8.6·10⁻⁷
+   * - tauup, offup
+     - 1.43 ns, 2.1·10⁻⁵
+   * - vsgmax, vclamp
+     - 503 mV, 0.83 mV
+   * - cm2, cpgout
+     - 19.4 pF, 2.8 pF
 
 Limits of the model
 -------------------
 
-- The undershoot on the model is smaller than on transistors, by 10 to 16%. The model's PG and V1
-  move slightly faster in the first few hundred nanoseconds of a step. Profile figures are
-  therefore a little optimistic.
-- The current limit (ilimit), the start-up sequence (RDY, the soft start and its bleed help) and
-  the disabled state are not modelled. EN only scales the pass device and the bias currents.
+- The overshoot clamp (clamp) and the current limit (ilimit) are not modelled. Where the
+  ringing after a step reaches the clamp, the model's undershoot is too small (above), so
+  profiles with fast load edges are optimistic there.
+- Each window path is one charged node, where the transistors have the pair's mirror nodes
+  ahead of it, and the clamp's comparator switches at once in the model.
+- The start-up sequence (RDY, the soft start and its bleed help) and the disabled state are not
+  modelled. EN only scales the pass device, the bias currents and the window paths.
 - Between and beyond the two loads the residual terms are interpolated or held, not measured.
 - Large excursions are bounded only roughly. The stages' currents fade within about 0.1 V of
   their rails and the pass current falls to zero as VOUT reaches VIN, but the pass device's
