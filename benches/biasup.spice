@@ -27,6 +27,10 @@ Vsink vin sink 0
 
 .control
 set num_threads=1
+* If Newton iterations miss the starting point, ngspice falls back to a short transient; its
+* steps stay within 50 ns, because at 100 ns the overshoot clamp's comparators ran away in
+* the first steps at ff_cold and the fallback stopped with a time step too small.
+optran 1 1 1 50n 10u 0
 set wr_singlescale
 set wr_vecnames
 save vin vsink#branch

@@ -49,6 +49,10 @@ Rpace pace 0 1k
 
 .control
 set num_threads=1
+* If Newton iterations miss the starting point, ngspice falls back to a short transient; its
+* steps stay within 50 ns, because at 100 ns the overshoot clamp's comparators ran away in
+* the first steps at ff_cold and the fallback stopped with a time step too small.
+optran 1 1 1 50n 10u 0
 save vout vcells#branch vsteady#branch vpulses#branch
 tran 1n 33u 0 5n
 * a transient that stopped early prints no figure

@@ -23,6 +23,10 @@ Cdom vout 0 {cdom}
 
 .control
 set num_threads=1
+* If Newton iterations miss the starting point, ngspice falls back to a short transient; its
+* steps stay within 50 ns, because at 100 ns the overshoot clamp's comparators ran away in
+* the first steps at ff_cold and the fallback stopped with a time step too small.
+optran 1 1 1 50n 10u 0
 save vout vin vsupply#branch vref#branch
 tran 10n 52u 0 10n
 

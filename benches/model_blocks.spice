@@ -63,7 +63,9 @@ Vdout dout 0 1.2
 set num_threads=1
 * Newton iterations from zero often miss this operating point, so the fallback is a
 * transient from power-up that runs long enough for the soft start and its help to end.
-optran 1 1 1 100n 200u 0
+* Its steps stay within 50 ns: at 100 ns the overshoot clamp's comparators ran away in the
+* first steps at ff_cold and the fallback stopped with a time step too small.
+optran 1 1 1 50n 200u 0
 
 * operating point
 op

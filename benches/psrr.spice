@@ -26,7 +26,9 @@ set wr_singlescale
 set wr_vecnames
 * Newton iterations from zero often miss this operating point, so the fallback is a
 * transient from power-up that runs long enough for the soft start and its help to end.
-optran 1 1 1 100n 200u 0
+* Its steps stay within 50 ns: at 100 ns the overshoot clamp's comparators ran away in the
+* first steps at ff_cold and the fallback stopped with a time step too small.
+optran 1 1 1 50n 200u 0
 save vout vin vsupply#branch xdut.xcore.vreff xdut.xcore.xamp.v1 xdut.xcore.isns1 xdut.xcore.pg
 
 * operating point
