@@ -33,10 +33,10 @@ Ipush 0 vout pwl(0 0 1 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vout clampvin vclampsupply#branch xclamp.g @n.xclamp.xms.nsg13_hv_nmos[ids] @n.xclamp.xmpu.nsg13_hv_pmos[ids] @n.xclamp.xmlb.nsg13_hv_pmos[ids] @n.xclamp.xmlc.nsg13_hv_nmos[ids] @n.xclamp.xmrep.nsg13_hv_nmos[ids] @n.xclamp.xme1.nsg13_hv_nmos[ids] @n.xclamp.xmdn.nsg13_hv_nmos[ids]
+save vout clampvin vclampsupply#branch xclamp.g @n.xclamp.xms.nsg13_hv_nmos[ids] @n.xclamp.xmpu.nsg13_hv_pmos[ids] @n.xclamp.xmlb.nsg13_hv_pmos[ids] @n.xclamp.xmlc.nsg13_hv_nmos[ids] @n.xclamp.xmrep.nsg13_hv_nmos[ids] @n.xclamp.xme1.nsg13_hv_nmos[ids]
 tran 5n 42u 0
 let shunt = @n.xclamp.xms.nsg13_hv_nmos[ids]
-let drive = @n.xclamp.xmpu.nsg13_hv_pmos[ids] + @n.xclamp.xmlb.nsg13_hv_pmos[ids] - @n.xclamp.xmlc.nsg13_hv_nmos[ids] - @n.xclamp.xmrep.nsg13_hv_nmos[ids] - @n.xclamp.xme1.nsg13_hv_nmos[ids] - @n.xclamp.xmdn.nsg13_hv_nmos[ids]
+let drive = @n.xclamp.xmpu.nsg13_hv_pmos[ids] + @n.xclamp.xmlb.nsg13_hv_pmos[ids] - @n.xclamp.xmlc.nsg13_hv_nmos[ids] - @n.xclamp.xmrep.nsg13_hv_nmos[ids] - @n.xclamp.xme1.nsg13_hv_nmos[ids]
 let clampsupply = -i(vclampsupply)
 
 * VOUT held at 1.236 V, 24 to 29 us after EN
@@ -71,7 +71,7 @@ alter rhold 1k
 alter @ipush[pwl] = [ 0 0 20u 0 20.01u 5m 26u 5m 26.01u 0 ]
 tran 1n 30u 0
 let shunt = @n.xclamp.xms.nsg13_hv_nmos[ids]
-let drive = @n.xclamp.xmpu.nsg13_hv_pmos[ids] + @n.xclamp.xmlb.nsg13_hv_pmos[ids] - @n.xclamp.xmlc.nsg13_hv_nmos[ids] - @n.xclamp.xmrep.nsg13_hv_nmos[ids] - @n.xclamp.xme1.nsg13_hv_nmos[ids] - @n.xclamp.xmdn.nsg13_hv_nmos[ids]
+let drive = @n.xclamp.xmpu.nsg13_hv_pmos[ids] + @n.xclamp.xmlb.nsg13_hv_pmos[ids] - @n.xclamp.xmlc.nsg13_hv_nmos[ids] - @n.xclamp.xmrep.nsg13_hv_nmos[ids] - @n.xclamp.xme1.nsg13_hv_nmos[ids]
 meas tran m_start avg v(vout) from=19u to=20u
 meas tran m_max max v(vout) from=20u to=26u
 meas tran m_min min v(vout) from=20.1u to=26u

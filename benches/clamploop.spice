@@ -41,8 +41,9 @@ set wr_singlescale
 set wr_vecnames
 save vout vin target vsupply#branch vshunt#branch tap xside vprobey#branch vprobex#branch
 
-* the push that makes the shunt sink {ishunt}
-dc ipush 0 12m 20u
+* the push that makes the shunt sink {ishunt}: the shunt's current follows the push nearly
+* one for one once the clamp conducts, so 50 uA steps and linear interpolation find it
+dc ipush 0 12m 50u
 let excess = i(vshunt) - v(target)
 meas dc m_push when excess=0
 set push = $&m_push

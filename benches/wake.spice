@@ -15,9 +15,9 @@ Ren ensource en 1k
 
 xdut vin vout 0 vref en icereg
 
-* load: the domain wakes at 30 us and sleeps at 50 us, each change taking {edge}
+* load: the domain wakes at 10 us and sleeps at 30 us, each change taking {edge}
 * The sink folds back below about 0.1 V, so that it cannot drive an unpowered output negative.
-Vstep step 0 pwl(0 0.1m 30u 0.1m {30u + edge} 5m 50u 5m {50u + edge} 0.1m)
+Vstep step 0 pwl(0 0.1m 10u 0.1m {10u + edge} 5m 30u 5m {30u + edge} 0.1m)
 Bload vout 0 i = v(step)*tanh(v(vout)/50m)
 Cdom vout 0 {cdom}
 
@@ -29,14 +29,17 @@ set num_threads=1
 * first steps at ff_cold and the fallback stopped with a time step too small.
 optran 1 1 1 50n 200u 0
 save vout
-tran 2n 75u 0 2n
+* The edges are breakpoints; between them the step is held within 20 ns, a fifth of the
+* fastest ringing seen (about 8 MHz), and the record runs 25 us past the sleep, which
+* the slowest recovery (ss_cold, 1.8 V) needed.
+tran 5n 55u 0 20n
 
-meas tran m_settled avg v(vout) from=27u to=30u
-meas tran m_spread pp v(vout) from=27u to=30u
-meas tran m_wake_low min v(vout) from=30u to=50u
-meas tran m_wake_high max v(vout) from=30u to=50u
-meas tran m_sleep_high max v(vout) from=50u to=75u
-meas tran m_sleep_low min v(vout) from=50u to=75u
+meas tran m_settled avg v(vout) from=7u to=10u
+meas tran m_spread pp v(vout) from=7u to=10u
+meas tran m_wake_low min v(vout) from=10u to=30u
+meas tran m_wake_high max v(vout) from=10u to=30u
+meas tran m_sleep_high max v(vout) from=30u to=55u
+meas tran m_sleep_low min v(vout) from=30u to=55u
 let vout_v = m_settled
 print vout_v
 

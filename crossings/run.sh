@@ -17,6 +17,9 @@ runs=(
     "fbdiv|dcerr|"
     "ilimit|overload|--at cdom=0,1e-9"
     "pass and erramp|replica|"
+    "erramp's fast paths and clamp|wake|--at edge=1e-8 --at cdom=1e-9"
+    "clamp|clamploop|--at ishunt=1e-4,5e-3 --at cdom=0,1e-9"
+    "clamp|clampiq|"
 )
 
 {

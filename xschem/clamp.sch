@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {overshoot clamp: NMOS shunt on VOUT, linear OTA, push and release comparators on TAP against VREFF} 0 -900 0 0 0.4 0.4 {}
+T {overshoot clamp: NMOS shunt on VOUT, linear OTA and push comparator on TAP against VREFF} 0 -900 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -800 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 -770 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -740 0 0 {name=p3 lab=VBP}
@@ -83,8 +83,13 @@ T {small devices on X: its few fF set the trip delay} 900 -330 0 0 0.2 0.2 {}
 T {push: Mlim caps Mx at 30 bias units whatever X and VIN
 are, so about 100 uA go into G while X is high; Mrep,
 switched in by Msw, then takes that current and the
-shunt carries about 50 times it, instead of G running
-up to VIN} 1400 -820 0 0 0.2 0.2 {}
+shunt carries about 100 times it, instead of G running
+up to VIN: at 50 times (Mrep 10 um against a 500 um shunt)
+ss_cold gave only 4.0 mA. G comes down again through
+the OTA's sink and Cc as VOUT falls; a release
+comparator that pulled G down 8 mV below the threshold
+made a relaxation oscillator with the push comparator
+whenever the clamp had to hold a steady current} 1400 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -400 0 0 {name=Mx l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 1 {name=l45 lab=pd}
 C {lab_pin.sym} 1380 -400 0 0 {name=l46 lab=X}
@@ -100,7 +105,7 @@ C {lab_pin.sym} 1620 -730 0 1 {name=l53 lab=VIN}
 C {lab_pin.sym} 1580 -700 0 0 {name=l54 lab=pd}
 C {lab_pin.sym} 1620 -670 0 1 {name=l55 lab=G}
 C {lab_pin.sym} 1620 -700 0 1 {name=l56 lab=VIN}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -550 0 0 {name=Mrep l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -550 0 0 {name=Mrep l=0.45u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -580 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 1580 -550 0 0 {name=l58 lab=G}
 C {lab_pin.sym} 1620 -520 0 1 {name=l59 lab=rs}
@@ -110,11 +115,12 @@ C {lab_pin.sym} 1620 -430 0 1 {name=l61 lab=rs}
 C {lab_pin.sym} 1580 -400 0 0 {name=l62 lab=X}
 C {lab_pin.sym} 1620 -370 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 -400 0 1 {name=l64 lab=VSS}
-T {shunt: 500/0.45 sinks 5 mA at G = 0.87 V (tt), 0.5 pF of gate;
+T {shunt: 700/0.45, 0.7 pF of gate: at 500 um it ran out of gate
+drive at 5 mA with 1.5 V in at ss_cold;
 Cc to VOUT sets the dominant pole at G; the loop crosses
 near k gm(Mlb)/Cc (k = 17/36), and VOUT at gm(Ms)/C(VOUT)
 is the second pole, lowest at 0.1 mA and 1 nF} 1900 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -550 0 0 {name=Ms l=0.45u w=500u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -550 0 0 {name=Ms l=0.45u w=700u ng=70 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -580 0 1 {name=l65 lab=VOUT}
 C {lab_pin.sym} 1980 -550 0 0 {name=l66 lab=G}
 C {lab_pin.sym} 2020 -520 0 1 {name=l67 lab=VSS}
@@ -122,7 +128,7 @@ C {lab_pin.sym} 2020 -550 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2200 -550 0 0 {name=Cc model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -580 0 1 {name=l69 lab=VOUT}
 C {lab_pin.sym} 2200 -520 0 1 {name=l70 lab=G}
-T {EN low: G, X and D held at VSS} 1900 -400 0 0 0.2 0.2 {}
+T {EN low: G and X held at VSS} 1900 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -300 0 0 {name=Me1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l71 lab=G}
 C {lab_pin.sym} 1980 -300 0 0 {name=l72 lab=ENB}
@@ -151,45 +157,3 @@ C {lab_pin.sym} 1420 -280 0 1 {name=l87 lab=lim}
 C {lab_pin.sym} 1380 -250 0 0 {name=l88 lab=VBN}
 C {lab_pin.sym} 1420 -220 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 1420 -250 0 1 {name=l90 lab=VSS}
-T {release comparator, half a bias unit: D rises once the
-TG side carries 25 % more than the VREFF side, about 8 mV
-below the threshold, and Mdn then pulls G down; Mdn is
-weak enough that Cc can still lift G on a fast rise} 900 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=Mdt l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -130 0 1 {name=l91 lab=VIN}
-C {lab_pin.sym} 980 -100 0 0 {name=l92 lab=VBP}
-C {lab_pin.sym} 1020 -70 0 1 {name=l93 lab=SD}
-C {lab_pin.sym} 1020 -100 0 1 {name=l94 lab=VIN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 50 0 0 {name=Mda l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 20 0 1 {name=l95 lab=SD}
-C {lab_pin.sym} 880 50 0 0 {name=l96 lab=TG}
-C {lab_pin.sym} 920 80 0 1 {name=l97 lab=D}
-C {lab_pin.sym} 920 50 0 1 {name=l98 lab=SD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 50 0 0 {name=Mdb l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 20 0 1 {name=l99 lab=SD}
-C {lab_pin.sym} 1080 50 0 0 {name=l100 lab=VREFF}
-C {lab_pin.sym} 1120 80 0 1 {name=l101 lab=db}
-C {lab_pin.sym} 1120 50 0 1 {name=l102 lab=SD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=Mdbd l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 170 0 1 {name=l103 lab=db}
-C {lab_pin.sym} 1080 200 0 0 {name=l104 lab=db}
-C {lab_pin.sym} 1120 230 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 1120 200 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=Mdl l=2u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l107 lab=D}
-C {lab_pin.sym} 880 200 0 0 {name=l108 lab=db}
-C {lab_pin.sym} 920 230 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 920 200 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 50 0 0 {name=Mdn l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 20 0 1 {name=l111 lab=G}
-C {lab_pin.sym} 1380 50 0 0 {name=l112 lab=D}
-C {lab_pin.sym} 1420 80 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 1420 50 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -300 0 0 {name=Me3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -330 0 1 {name=l115 lab=D}
-C {lab_pin.sym} 2380 -300 0 0 {name=l116 lab=ENB}
-C {lab_pin.sym} 2420 -270 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 2420 -300 0 1 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -100 0 0 {name=Cw5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 -130 0 1 {name=l119 lab=D}
-C {lab_pin.sym} 400 -70 0 1 {name=l120 lab=VSS}

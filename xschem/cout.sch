@@ -5,9 +5,13 @@ V {}
 S {}
 E {}
 T {output capacitor} 0 -300 0 0 0.4 0.4 {}
-T {sixteen 30 x 30 um cmim units, 21.6 pF; with the domain's 10 pF this
-is the CL of about 33 pF that Cm1 and Cm2 are sized for, in a
-120 x 120 um array, bottom plates on VSS} 60 -240 0 0 0.2 0.2 {}
+T {sixteen 30 x 30 um cmim units, 21.6 pF, in a 120 x 120 um
+array, bottom plates on VSS. The domain brings 0 to 1 nF; Cm1 and
+Cm2 are sized against CL = COUT + 1 nF at the no-load floor, and
+with no domain COUT alone is the load, so it sets the loop's highest
+crossing: the loop bench holds its margin at both ends. It also
+holds the output's first few ns at 0 nF, while the overshoot clamp
+and stage 2's window paths act} 60 -240 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VOUT}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=16 spiceprefix=X}

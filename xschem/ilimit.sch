@@ -13,7 +13,12 @@ T {ILIM rises once the replica passes the reference;
 Mn pulls limb down and Mpu lifts PG. Mpu must win against
 stage 2's down path (up to 60 times its 6 bias unit pair),
 which drives PG low through a whole overload, so it is
-20 um wide: at 4 um the limit rose to 43 mA at tt} 400 -60 0 0 0.2 0.2 {}
+20 um wide: at 4 um the limit rose to 43 mA at tt.
+Mpl, four bias units, lifts limb again within tens of ns
+once the replica falls back: at one unit Mpu stayed on
+long after, PG overshot, the pass device turned off, and
+the limit and the down path oscillated at 8 MHz with VOUT
+near 0.7 V (ss_cold, 1.8 V, 5 mA, 1 nF)} 400 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -140 0 0 {name=p3 lab=VBP}
@@ -30,7 +35,7 @@ C {lab_pin.sym} 320 70 0 1 {name=l5 lab=limb}
 C {lab_pin.sym} 280 100 0 0 {name=l6 lab=ILIM}
 C {lab_pin.sym} 320 130 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=Mpl l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=Mpl l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=VIN}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=limb}
