@@ -19,14 +19,17 @@ Rclampsupply clampsupply clampvin 0.1
 xbias vin 0 en vbp vbn eni enb rdy bias
 xssref vin 0 eni rdy vref vreff ssref
 xdiv vout fb tap 0 fbdiv
-xclamp clampvin 0 vbp vbn eni enb vreff tap vout clamp
+xclamp clampvin 0 vbp vbn eni enb vreff tap vout help clamp
+* HELP low: the bleed's start-up help, which holds the clamp off while it runs, is taken as
+* ended from the start, so the clamp comes up with the bias as it would without the hold
+Vhelp help 0 0
 xcout vout 0 cout
 Cdom vout 0 {cdom}
 
 * held run: VOUT ramps to 1.236 V with the soft start, steps to 1.30 V at 30 us with a 10 ns edge
 * and falls back to 1.2 V before EN falls. The push source is off.
 Vhold hold 0 pwl(0 0 1u 0 16u 1.236 30u 1.236 30.01u 1.30 36u 1.30 36.01u 1.2)
-Rhold hold vout 0.1
+Rhold hold vout 0.01
 Ipush 0 vout pwl(0 0 1 0)
 
 .control

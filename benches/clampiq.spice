@@ -18,7 +18,10 @@ Rclampsupply clampsupply clampvin 0.1
 xbias vin 0 en vbp vbn eni enb rdy bias
 xssref vin 0 eni rdy vref vreff ssref
 xdiv vout fb tap 0 fbdiv
-xclamp clampvin 0 vbp vbn eni enb vreff tap shunt clamp
+xclamp clampvin 0 vbp vbn eni enb vreff tap shunt help clamp
+* HELP low: the bleed's start-up help, which holds the clamp off while it runs, is taken as
+* ended from the start, so the clamp comes up with the bias as it would without the hold
+Vhelp help 0 0
 xcout vout 0 cout
 Cdom vout 0 {cdom}
 

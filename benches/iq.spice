@@ -5,13 +5,13 @@ icereg quiescent current and leakage with enable low
 .include spice/icereg.spice
 
 * supply, reference and enable
-* EN rises at 1 us and falls at 30 us.
+* EN rises at 1 us and falls at 60 us, after the start-up help has ended.
 Vsupply supply 0 {vdd}
 Rsupply supply vin 0.1
 Vref refsource 0 0.6
 Rref refsource vref 10k
 Cref vref 0 1p
-Ven ensource 0 pwl(0 0 1u 0 1.01u {vdd} 30u {vdd} 30.01u 0)
+Ven ensource 0 pwl(0 0 1u 0 1.01u {vdd} 60u {vdd} 60.01u 0)
 Ren ensource en 1k
 
 xdut vin vout 0 vref en icereg
@@ -28,17 +28,17 @@ set num_threads=1
 * the first steps at ff_cold and the fallback stopped with a time step too small.
 optran 1 1 1 50n 10u 0
 save vout vin vsupply#branch vref#branch
-tran 10n 52u 0 10n
+tran 10n 82u 0 10n
 
-* enabled, 25 to 30 us
-meas tran m_vout avg v(vout) from=25u to=30u
-meas tran m_iin avg i(vsupply) from=25u to=30u
-meas tran m_ripple pp v(vout) from=25u to=30u
+* enabled, 55 to 60 us
+meas tran m_vout avg v(vout) from=55u to=60u
+meas tran m_iin avg i(vsupply) from=55u to=60u
+meas tran m_ripple pp v(vout) from=55u to=60u
 
 * disabled, 20 us after EN falls
-meas tran m_iin_off avg i(vsupply) from=50u to=52u
-meas tran m_iref_off avg i(vref) from=50u to=52u
-meas tran m_vout_off avg v(vout) from=50u to=52u
+meas tran m_iin_off avg i(vsupply) from=80u to=82u
+meas tran m_iref_off avg i(vref) from=80u to=82u
+meas tran m_vout_off avg v(vout) from=80u to=82u
 
 let vout_v = m_vout
 print vout_v

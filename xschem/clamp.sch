@@ -14,6 +14,7 @@ C {ipin.sym} -400 -650 0 0 {name=p6 lab=ENB}
 C {ipin.sym} -400 -620 0 0 {name=p7 lab=VREFF}
 C {ipin.sym} -400 -590 0 0 {name=p8 lab=TAP}
 C {iopin.sym} -400 -560 0 0 {name=p9 lab=VOUT}
+C {ipin.sym} -400 -530 0 0 {name=p10 lab=HELP}
 T {ENI is not used} -400 -500 0 0 0.2 0.2 {}
 T {input: TAP sets the level, Cff passes fast VOUT edges
 at nearly full size, Rin Cff about 100 ns} 0 -820 0 0 0.2 0.2 {}
@@ -89,7 +90,10 @@ ss_cold gave only 4.0 mA. G comes down again through
 the OTA's sink and Cc as VOUT falls; a release
 comparator that pulled G down 8 mV below the threshold
 made a relaxation oscillator with the push comparator
-whenever the clamp had to hold a steady current} 1400 -820 0 0 0.2 0.2 {}
+whenever the clamp had to hold a steady current. A
+stronger push (40 units, Mpu 12 um) cut the highest
+output after a 10 ns release by 19 mV but let G run
+so far that the dip after it reached 178 to 396 mV} 1400 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -400 0 0 {name=Mx l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 1 {name=l45 lab=pd}
 C {lab_pin.sym} 1380 -400 0 0 {name=l46 lab=X}
@@ -128,7 +132,12 @@ C {lab_pin.sym} 2020 -550 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2200 -550 0 0 {name=Cc model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -580 0 1 {name=l69 lab=VOUT}
 C {lab_pin.sym} 2200 -520 0 1 {name=l70 lab=G}
-T {EN low: G and X held at VSS} 1900 -400 0 0 0.2 0.2 {}
+T {EN low, and while the start-up help runs (HELP high): G and X
+held at VSS. When the bias starts, VBP dips to about 0.1 V and both
+pairs, their inputs still near 0 V and below their common-mode range,
+lifted X and G to about 0.9 V; the shunt then sank the limit current
+for several us and the start-up at 0.1 mA settled only after 22 us
+(ss_hot, 1 nF)} 1900 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -300 0 0 {name=Me1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l71 lab=G}
 C {lab_pin.sym} 1980 -300 0 0 {name=l72 lab=ENB}
@@ -157,3 +166,13 @@ C {lab_pin.sym} 1420 -280 0 1 {name=l87 lab=lim}
 C {lab_pin.sym} 1380 -250 0 0 {name=l88 lab=VBN}
 C {lab_pin.sym} 1420 -220 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 1420 -250 0 1 {name=l90 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -300 0 0 {name=Mhg l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -330 0 1 {name=l201 lab=G}
+C {lab_pin.sym} 2980 -300 0 0 {name=l202 lab=HELP}
+C {lab_pin.sym} 3020 -270 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 3020 -300 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -150 0 0 {name=Mhx l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -180 0 1 {name=l205 lab=X}
+C {lab_pin.sym} 2980 -150 0 0 {name=l206 lab=HELP}
+C {lab_pin.sym} 3020 -120 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 3020 -150 0 1 {name=l208 lab=VSS}
