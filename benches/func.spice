@@ -54,7 +54,9 @@ set num_threads=1
 * the first steps at ff_cold and the fallback stopped with a time step too small.
 optran 1 1 1 50n 10u 0
 save vout vcells#branch vsteady#branch vpulses#branch
-tran 1n 33u 0 5n
+* Steps stay within 2 ns: at 5 ns the run at ss_cold with 1 nF stopped 3.9 us into the
+* start-up with a time step too small at VIN; with 2 ns that run goes through.
+tran 1n 33u 0 2n
 * a transient that stopped early prints no figure
 let t_end = time[length(time) - 1]
 if t_end < 32.99e-6

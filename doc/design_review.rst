@@ -206,3 +206,119 @@ the final sign-off run named in the README (schematic, with erramp extracted).
      - medium
      - As R4.
      - as R4
+
+Third reading: large signals and the boost mode
+-----------------------------------------------
+
+The third reading drove the built regulator with the loads and supplies that a real domain
+brings, in scratch runs of its own (T1 to T7), and a reading of the revised plan gave E1 to
+E5. This revision builds T1, T2, T3 and E4. T4 to T7 and E2 are the next revision's, and E1,
+E3 and E5 belong to the boost mode; each of those stands in signoff/pending under a key with
+no colon until it is built. The figures under "Covered by" are from the sign-off run named in
+the README, of commit a452e17 (erramp extracted, the other blocks from their schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - Every load change overcorrected by about as much as it moved: 0.1 to 5 mA in 1 us
+       at tt and 1 nF dipped 113 mV and then rose 145 mV above its level; stage 2's
+       edge-driven slew-rate paths were unbounded and its adaptive sink collapsed with the
+       pass current.
+     - high
+     - Cc1, Cc2 and the edge paths are gone. Stage 2's error window (a PMOS pair on FB
+       against VREFF) starts a down path on PG below the window and an up path above it,
+       each growing with the error and ending with it. PG's upper limit is the gate of a
+       diode-connected 1:50 replica of the pass device carrying a quarter of a bias unit,
+       so the pass device keeps about half of its 50 uA floor and is never switched off;
+       a limit at the whole floor would sit on the no-load point (failure notes
+       "PG clamp lost to stage 2's mirror", "Mirror mismatch woke the down path at DC",
+       "Keepers turned the fast paths into a linear path").
+     - ldstep rows step_peak, overshoot_release, undershoot_release and full_undershoot,
+       full_step_peak, full_overshoot, full_release (0 and 1 nF, every corner): all met, the largest
+       full_undershoot 142.6 mV (ss_hot, 0 nF), full_release 105.3 mV, undershoot_release
+       95.9 mV (ss_hot, 1 nF), step_peak 86.5 mV, full_overshoot 65.4 mV
+   * - T2
+     - An abrupt wake or sleep (0.1 to 5 mA and back in 10 ns, 1 nF) dipped 260 mV and
+       371 mV, the second to 0.83 V for several microseconds.
+     - high
+     - As T1, with the overshoot clamp of T3. The 10 ns rise's dip is printed, not held to
+       a row: no linear loop on this supply current holds it, which is the boost mode's
+       work (E1, E3, E5).
+     - wake bench, mode idle: after the 10 ns sleep the dip
+       below 1.2 V is 121.9 to 145.7 mV (sleep_dip, met); the 10 ns wake dips 196 to
+       269 mV (printed); the highest output is 1.311 to 1.359 V (wake_vout_max, 7 of 8
+       cases over, pending) and 1.256 to 1.305 V with 1 us edges (met)
+   * - T3
+     - The output rose above 1.32 V in ordinary operation: 1.344 V after a 1 us step,
+       1.393 V after a 10 ns one, 1.50 V after an overload release at ff_hot_low.
+     - high
+     - The overshoot clamp on VOUT: a shunt of 700/0.45 um driven by a linear OTA and a
+       push comparator on the fbdiv tap at 17/36 against VREFF (threshold about 1.27 V);
+       the push is capped at 30 bias units into the gate. It is held off while the start-up
+       help runs.
+     - own ceiling rows ldstep_vout_max, wake_vout_max, wake_vout_max_slow, overload_peak
+       and startup_peak at every corner; clamp_margin: ldstep_vout_max at most
+       1.285 V, startup_peak at most 1.233 V and wake_vout_max_slow at most 1.305 V are met;
+       wake_vout_max (1.359 V) and overload_peak (1.396 V at ss_hot) are pending after
+       three recorded attempts (failure note "Output ceiling after fast releases");
+       clamp_margin 59.1 to 82.9 deg (failure notes "Overshoot clamp in a relaxation with
+       its release comparator", "Overshoot clamp's shunt ran out of drive at ss_cold",
+       "Start-up at light load outlasted its help, and the clamp woke with the bias")
+   * - T4
+     - A 300 mV supply step in 1 us moved the output 34 to 38 mV at 5 mA.
+     - medium
+     - Not built yet (PG follows VIN above the crossing).
+     - pending: review_T4
+   * - T5
+     - Start-up missed startup_peak at ss_bcs and startup_settle at ff_wcs; startup_ramp
+       168 mV at ss_hot.
+     - medium
+     - Not built yet (a linear soft start).
+     - pending: review_T5, crossing_startup_settle, crossing_startup_peak
+   * - T6
+     - Rejection turned into gain from 1 to 4 MHz at tt, 5 mA, 1 nF.
+     - medium
+     - Not built yet (as T4).
+     - pending: review_T6
+   * - T7
+     - One folder held three kinds of script.
+     - low
+     - Not built yet.
+     - pending: review_T7
+   * - E1
+     - The boost mode's swap landed one clock off the domain's current.
+     - high
+     - Not built yet (boost mode).
+     - pending: review_E1, boostctl
+   * - E2
+     - A soft-start ramp from the bias current spread threefold over the corners.
+     - high
+     - Not built yet (the ramp from VREF over rppd).
+     - pending: review_E2
+   * - E3
+     - A ghost DAC mirrored from VBN spread threefold over the corners.
+     - high
+     - Not built yet (boost mode).
+     - pending: review_E3, boost
+   * - E4
+     - A shunt driven by VOUT alone can't be quiet at the DC maximum and strong at 1.30 V.
+     - medium
+     - The clamp of T3 is class AB: its OTA and comparator stand at about 2.6 uA from VIN
+       with the output at the DC maximum (tt), and the push reaches 105.7 uA at tt and 128.5 uA at
+       ff_cold in the clamp block bench's 5 mA release, but only 64 to 69 uA at ss_cold and
+       ss_hot (pending: clamp_push_peak) into the
+       shunt's gate.
+     - clamp_standing (at most 5 uA, mismatch run, from a transient) and iq: clamp_standing 2.23 to 3.07 uA
+       over 30 samples at tt; iq 80.4 uA at tt and 1.8 V with the clamp on
+   * - E5
+     - One ramp length can't serve a 10 to 100 MHz clock.
+     - medium
+     - Not built yet (boost mode).
+     - pending: review_E5, boostctl

@@ -26,6 +26,16 @@ stage 1's tail and ISNS2 (I_pass/333) a limited sink on PG in stage 2, each abov
 floor. bleed holds the pass floor of 50 uA with the divider and gives the start-up help while
 the soft start runs; ilimit lifts PG once a 1:1000 replica passes 20 bias units.
 
+For large signals stage 2 has an error window: a PMOS pair on FB against VREFF starts a down
+path on PG once FB is about 19 mV below VREFF (38 mV at VOUT, tt) and an up path once it is as
+far above, each growing with the error and ending with it. PG's upper limit is the gate of a
+diode-connected 1:50 replica of the pass device carrying a quarter of a bias unit: the loop
+then never turns the pass device below about half of its 50 uA floor, which keeps the limit
+clear of the no-load point with the comparator's offset. clamp is the overshoot clamp on VOUT: a
+700/0.45 um shunt driven by a linear OTA and a push comparator on a tap of fbdiv (17/36)
+against VREFF, so that it conducts above about 1.27 V; it stands at about 3 uA at the DC
+maximum and is held off while the start-up help runs.
+
 The datasheet, doc/datasheet.rst, gives the design in a page, the pins, the operating
 conditions and every row's figures with the run that made them.
 
