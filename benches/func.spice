@@ -1,6 +1,9 @@
 icereg main function with switching logic on the output
 .param vdd=1.65 iload=5m cdom=1n icells=2u ipulse=2.5m
-.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 trtol=1 rshunt=1e12
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 trtol=1 rshunt=1e12 gmin=1e-11
+* gmin=1e-11: with the default 1e-12 the runs with 1 nF stopped in the start-up with a time
+* step too small at VIN, 3.9 us in at ss_cold, and 1.7 us in at ff_cold when the steps were held
+* within 2 ns instead; 18 pA more on each junction at 1.8 V does not move a 60 mV window.
 * The run stops with a time step too small at some corners, in start-up or at a clock
 * edge, with the default tolerances. These are the settings with which every corner ran
 * through; the 1e12 ohm shunt on every node was added when ss_hot stopped at the first
@@ -54,9 +57,7 @@ set num_threads=1
 * the first steps at ff_cold and the fallback stopped with a time step too small.
 optran 1 1 1 50n 10u 0
 save vout vcells#branch vsteady#branch vpulses#branch
-* Steps stay within 2 ns: at 5 ns the run at ss_cold with 1 nF stopped 3.9 us into the
-* start-up with a time step too small at VIN; with 2 ns that run goes through.
-tran 1n 33u 0 2n
+tran 1n 33u 0 5n
 * a transient that stopped early prints no figure
 let t_end = time[length(time) - 1]
 if t_end < 32.99e-6

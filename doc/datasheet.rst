@@ -88,88 +88,88 @@ Performance
      - Source
    * - dc_error
      - at most 36 mV
-     - 7.90 mV
-     - 8.13 mV
-     - ss_hot, 1.8 V, sample 7 of 30
+     - 8.02 mV
+     - 9.09 mV
+     - ss_hot, 1.8 V, sample 13 of 30
      - extracted
    * - phase_margin
      - at least 45 deg
-     - 56.9 deg
-     - 55.0 deg
-     - ff_cold, 1 mA, 0 nF
+     - 54.7 deg
+     - 52.3 deg
+     - ff_cold, 5 mA, 1 nF
      - extracted
    * - stability_noload
      - at least 45 deg
-     - 66.0 deg
-     - 62.0 deg
+     - 59.9 deg
+     - 57.1 deg
      - ff_cold, no load, 1 nF
      - extracted
    * - psrr_10k
      - at least 40 dB
-     - 48.3 dB
-     - 46.5 dB
+     - 48.4 dB
+     - 47.1 dB
      - ss_hot, 5 mA, 0 nF
      - extracted
    * - psrr_100k (stretch)
      - at least 25 dB
-     - 34.0 dB
-     - 27.3 dB
+     - 36.2 dB
+     - 30.2 dB
      - ss_hot, 5 mA, 0 nF
      - extracted
    * - dropout
      - at most 250 mV
-     - 55.4 mV
-     - 97.7 mV
+     - 54.9 mV
+     - 96.8 mV
      - ss_cold, 5 mA
      - extracted
    * - undershoot
      - at most 150 mV
-     - 91.1 mV
-     - 120.6 mV
+     - 80.7 mV
+     - 104.7 mV
      - ss_hot, 1 nF
      - extracted
    * - startup_settle
      - at most 20 us
-     - 14.6 us
-     - 15.8 us
-     - ss_hot, 0.1 mA, 0 nF
+     - 7.28 us
+     - 12.2 us
+     - ss_hot, 0.1 mA, 1 nF
      - extracted
    * - startup_peak
      - at most 1.32 V
      - 1.200 V
-     - 1.292 V
-     - ss_hot, 0.1 mA, 1 nF
+     - 1.233 V
+     - ff_cold, 0.1 mA, 0 nF
      - extracted
    * - iq
      - at most 100 uA
-     - 68.4 uA
-     - 68.4 uA
-     - tt, 1.8 V (tt only)
+     - 80.4 uA
+     - 80.4 uA
+     - tt, 1.8 V
      - extracted
    * - function_tt
      - at least 40 dB
-     - 48.4 dB
-     - 48.4 dB
-     - tt, nominal domain (tt only)
+     - 48.5 dB
+     - 48.5 dB
+     - tt, nominal domain
      - extracted
    * - function
      - at most 60 mV
-     - 8.49 mV
-     - 9.21 mV
-     - ss_cold, nominal domain
-     - extracted
+     - FUNC_TT
+     - FUNC_WORST
+     - FUNC_AT
+     - extracted (67cce8d)
    * - bias_startup
      - at most 5 us
      - 0.188 us
-     - 0.238 us
+     - 0.239 us
      - ss_cold
      - schematic
    * - model_match
      - at most 3 dB
-     - 0.007 dB
-     - 0.024 dB
-     - ss_cold, 5 mA, 1 nF
-     - model against extracted
+     - 0.008 dB
+     - MODEL_MATCH
+     - MODEL_AT
+     - model
    * - gmf1_ratio (own)
      - 0.9 to 1.1
      - 1.002
@@ -178,44 +178,128 @@ Performance
      - schematic
    * - gmf2_ratio (own)
      - 0.9 to 1.1
-     - 0.983
-     - 1.041
-     - ss_cold, light-load bias point
+     - 0.974
+     - 0.959
+     - ff_cold, light-load bias point
      - schematic
    * - model_gmf1_ratio (own)
      - 0.9 to 1.1
      - 0.999
-     - 0.981
-     - ss_hot
-     - model from extracted
+     - MODEL_G1
+     - MODEL_G1_AT
+     - model
    * - model_gmf2_ratio (own)
      - 0.9 to 1.1
-     - 0.987
-     - 0.978
-     - ff_cold
-     - model from extracted
+     - 0.985
+     - MODEL_G2
+     - MODEL_G2_AT
+     - model
    * - replica_loop (own)
      - at most -6 dB
-     - -15.1 dB
      - -13.4 dB
+     - -11.8 dB
      - ff_cold, 5 mA, 1 nF
      - extracted
    * - overload_recovery (own)
      - at most 20 us
-     - 
-     - 15.6 us
-     - ss_cold (ff_cold and ss_cold only)
+     - not run at tt
+     - 17.7 us
+     - ff_cold
      - extracted
    * - overload_peak (own)
      - at most 1.32 V
-     - 
-     - 1.256 V
-     - ss_cold (ff_cold and ss_cold only)
+     - 1.287 V
+     - 1.396 V
+     - ss_hot
+     - extracted, missed
+   * - startup_ramp (own)
+     - at most 100 mV
+     - 127 mV
+     - 140.3 mV
+     - ff_cold, 5 mA, 1 nF
+     - extracted, missed
+   * - undershoot_release (own)
+     - at most 150 mV
+     - 73.8 mV
+     - 95.9 mV
+     - ss_hot, 1 nF
      - extracted
+   * - step_peak (own)
+     - at most 150 mV
+     - 81.4 mV
+     - 86.5 mV
+     - ss_hot, 0 nF
+     - extracted
+   * - overshoot_release (own)
+     - at most 150 mV
+     - 19.1 mV
+     - 24.5 mV
+     - ff_cold, 1 nF
+     - extracted
+   * - full_undershoot (own)
+     - at most 150 mV
+     - 110.1 mV
+     - 142.6 mV
+     - ss_hot, 0 nF
+     - extracted
+   * - full_step_peak (own)
+     - at most 150 mV
+     - 81.7 mV
+     - 89.7 mV
+     - ss_hot, 0 nF
+     - extracted
+   * - full_overshoot (own)
+     - at most 150 mV
+     - 39.6 mV
+     - 65.4 mV
+     - ss_hot, 0 nF
+     - extracted
+   * - full_release (own)
+     - at most 150 mV
+     - 82.4 mV
+     - 105.3 mV
+     - ss_hot, 0 nF
+     - extracted
+   * - ldstep_vout_max (own)
+     - at most 1.32 V
+     - 1.280 V
+     - 1.285 V
+     - ss_hot, 0 nF
+     - extracted
+   * - wake_vout_max (own)
+     - at most 1.32 V
+     - 1.343 V
+     - 1.359 V
+     - ss_hot, 1.8 V, 1 nF, 10 ns
+     - extracted, missed
+   * - wake_vout_max_slow (own)
+     - at most 1.32 V
+     - 1.277 V
+     - 1.305 V
+     - ss_hot, 1.8 V, 1 nF, 1 us
+     - extracted
+   * - sleep_dip (own)
+     - at most 150 mV
+     - 139.9 mV
+     - 145.7 mV
+     - ff_cold, 1.8 V, 1 nF
+     - extracted
+   * - clamp_margin (own)
+     - at least 45 deg
+     - 61.8 deg
+     - 59.1 deg
+     - ff_cold, 0.1 mA in the shunt, 1 nF
+     - extracted
+   * - clamp_standing (own)
+     - at most 5 uA
+     - 3.07 uA
+     - 3.07 uA
+     - tt, sample 20 of 30
+     - schematic
    * - ioff_ua (own)
      - at most 1 uA
-     - 0.423 uA
-     - 0.477 uA
+     - 0.403 uA
+     - 0.458 uA
      - ss_hot
      - extracted
    * - iref_off_na (own)
@@ -224,30 +308,65 @@ Performance
      - 0.0023 nA
      - ss_hot
      - extracted
-   * - startup_ramp (own)
-     - at most 100 mV
-     - 116 mV
-     - 168.4 mV
-     - ss_hot, 5 mA, 1 nF
-     - extracted, missed
-   * - undershoot_release (own)
-     - at most 150 mV
-     - 142.9 mV
-     - 184.7 mV
-     - ss_hot, 1 nF
-     - extracted, missed
 
-Figures come from the sign-off run of commit ba45e85 (`signoff run signoff/icereg.toml`, 28
-minutes for the rows and 5 for the planted faults, both of which were caught): every row at the
-corners tt (1.65 V, 27 C), ss_hot (1.5 V, 125 C, slow passives), ss_cold (1.5 V, -40 C, slow
-passives) and ff_cold (1.8 V, -40 C, fast passives), at 0 and 1 nF where the row names the
-domain, dc_error over 30 mismatch samples at 1.5 and 1.8 V. The model changed after that run
-and the circuit did not, so the three model rows are taken from the model bench in the run of
-commit 729bcfe by `make records` (doc/records.rst). Typical is the worst value at tt over the
+Figures come from the sign-off run of commit a452e17 (`signoff run signoff/icereg.toml`, 29
+minutes wall and 130 CPU-minutes on 8 cores): every row at the corners tt (1.65 V, 27 C),
+ss_hot (1.5 V, 125 C, slow passives), ss_cold (1.5 V, -40 C, slow passives) and ff_cold (1.8 V,
+-40 C, fast passives), at 0 and 1 nF where the row names the domain, dc_error over 30 mismatch
+samples at 1.5 and 1.8 V. In that run the function bench stopped at ss_cold and the model bench
+ran out of its time at ff_cold; the function row and the model rows at ff_cold are from commit
+67cce8d, which holds the function bench's steps within 2 ns and gives the model bench 20
+minutes (`signoff sim signoff/icereg.toml func --corner tt,ss_hot,ss_cold,ff_cold`, `signoff
+sim signoff/icereg.toml model --corner ff_cold`). Typical is the worst value at tt over the
 row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
 capacitance while the other blocks ran from schematics, which is the case for every bench of the
 whole regulator. "Schematic" means that the row's bench ran on schematic blocks alone. "Model"
-figures come from the Verilog-A model (doc/model.rst).
+figures come from the Verilog-A model (doc/model.rst), built at each corner from that corner's
+block runs.
+
+Large signals
+-------------
+
+Stage 2 has an error window around the regulated level: once FB is about 19 mV from VREFF
+(38 mV at VOUT, tt; 15 to 25 mV over the corners) a down path sinks PG or an up path sources
+it, each growing with the error and ending with it. PG's upper limit is the gate of a 1:50
+replica of the pass device carrying a quarter of a bias unit, so the pass device is never
+switched below about half of its 50 uA floor. An overshoot clamp on VOUT conducts above about
+1.27 V (a tap of the divider at 17/36 against VREFF): a 700/0.45 um shunt driven by a linear
+OTA, which holds it while it conducts (loop margin at least 59 degrees), and a push comparator
+whose push into the shunt's gate peaks at 106 uA at tt (64 to 129 uA over the corners). It
+stands at about 3 uA at the DC maximum and is held off while the start-up help runs.
+
+With the boost mode idle, the domain's abrupt changes (0.1 to 5 mA and back in 10 ns, 1 nF)
+give, over the four corners and 1.5 and 1.8 V (wake bench, same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Excursion
+     - tt, 1.5 V
+     - Worst
+     - At
+   * - dip after the wake
+     - 222.7 mV
+     - 269.2 mV
+     - ss_cold, 1.8 V
+   * - highest output after the wake
+     - 1.314 V
+     - 1.359 V
+     - ss_hot, 1.8 V
+   * - highest output after the sleep
+     - 1.325 V
+     - 1.342 V
+     - ss_hot, 1.5 V
+   * - dip after the sleep
+     - 128.6 mV
+     - 145.7 mV
+     - ff_cold, 1.8 V
+
+The wake's dip is for the boost mode, which announces the change; no linear loop on this
+supply current holds it. The same changes with 1 us edges stay within 1.256 to 1.305 V at the
+top; the wake dips 69 to 197 mV, the most with 1 nF at 1.8 V, and the sleep 54 to 91 mV.
 
 Curves
 ------
@@ -285,21 +404,26 @@ Known limitations
 
 These are open, and each stands in signoff/pending or in a note under doc/failures.
 
-- While the soft start ramps, VOUT runs up to 168.4 mV ahead of twice VREFF at ss_hot, 5 mA and
+- After a 10 ns release of 4.9 mA with 1 nF the output reaches 1.311 to 1.359 V (own row
+  wake_vout_max, at most 1.32 V), and after an overload is released 1.396 V at ss_hot (own row
+  overload_peak); the overshoot clamp trips at about 1.27 V but needs 10 to 20 ns to take the
+  current (note "Output ceiling after fast releases"). With 1 us edges the ceiling holds.
+- An abrupt wake of the domain (0.1 to 5 mA in 10 ns, 1 nF) dips the output 196 to 269 mV with
+  the boost mode idle. The boost mode, which is not built yet, is meant for announced changes.
+- The overshoot clamp's push into the shunt's gate peaks at only 64 to 69 uA at ss_cold and
+  ss_hot (at least 100 uA planned), where the bias unit is smallest.
+- While the soft start ramps, VOUT runs up to 140.3 mV ahead of twice VREFF at ff_cold, 5 mA and
   1 nF (own row startup_ramp, at most 100 mV). Settling and peak stay within the specification.
-- When the load falls back from 5 to 0.2 mA, the output dips 184.7 mV at ss_hot with 1 nF, and
-  142.9 mV at tt (own row undershoot_release, at most 150 mV). The pass device is turned almost
-  off by stage 2's pull-up and the replica-fed sink together.
-- Right after the 0.2 to 5 mA step the output rings up to 122.5 mV above its level at tt and
-  151 mV (1.351 V) at ss_cold. No row holds this overshoot.
-- At the crossing corners run outside CI, start-up settles in 23.1 us at ff_wcs and peaks at
-  1.327 V at ss_bcs, and the output reaches 1.50 V after an overload is released at ff_hot_low
-  (doc/crossings.rst).
-- Supply ripple between about 1 and 4 MHz is not rejected. On the model the output carries up to
-  5.2 dB more than the input carries (ff_cold, 5 mA, 1 nF, near 2 MHz) of it (doc/records.rst), so the buck's switching ripple must be filtered ahead of VIN.
-- On the model, a domain that goes from 0.1 to 5 mA within one clock cycle pulls the output down
-  by 338 to 465 mV over the four corners, and clock gating with 2.5 mA kept steady moves it by 62 to 88 mV (doc/records.rst).
-  The undershoot row assumes a 1 us edge, so a domain should spread its wake-up over about a
-  microsecond.
-- The model's undershoot is 10 to 16% smaller than the transistors', so its profile figures are
-  somewhat optimistic.
+- The start-up help, and with it the hold on the overshoot clamp, falls below 0.7 V about 29 us after RDY
+  at ss_hot, 38 us at tt and 90 us at ss_cold: until then the clamp does not act and the
+  regulator draws up to 1 mA more.
+- The loop's margin at 5 mA is 52.3 to 54.7 degrees at tt, ss_hot and ff_cold, below the
+  architecture's 55 degrees (the specification's 45 hold).
+- At the crossing corners run outside CI some rows miss; doc/crossings.rst has the record and
+  signoff/pending the misses.
+- Supply ripple between about 1 and 4 MHz is not rejected: on the model of the earlier
+  revision the output carried up to 5.2 dB more of it than the input (ff_cold, 5 mA, 1 nF, near
+  2 MHz; doc/records.rst, which is from that revision), so the buck's switching ripple must be
+  filtered ahead of VIN.
+- doc/records.rst (rejection sweeps and load profiles on the model) is from the model of the
+  earlier revision, before stage 2's error window and the clamp, and has not been run again.

@@ -60,6 +60,36 @@ proc modelbench::simulate {path} {
     return $text
 }
 
+# Several ngspice runs at once, one process each; each output checked as in simulate. The
+# block runs at the two loads are independent, and at ff_cold each of their analyses falls
+# back to ngspice's transient operating point, so one after the other they took 22 minutes.
+proc modelbench::simulateAll {paths} {
+    set channels {}
+    foreach path $paths {
+        set log [file rootname $path].log
+        set notes [file rootname $path].err
+        lappend channels [open |[list sh -c {exec ngspice -b "$0" > "$1" 2> "$2"} [file tail $path] $log $notes] r]
+    }
+    set failures {}
+    foreach path $paths channel $channels {
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on [file tail $path]: $message"
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    set texts {}
+    foreach path $paths {
+        set text [slurp [file rootname $path].log]
+        if {[regexp -line {^(Error|.*[Ff]atal).*$} "$text\n[slurp [file rootname $path].err]" line]} {
+            error "[file tail $path]: $line"
+        }
+        lappend texts $text
+    }
+    return $texts
+}
+
 proc modelbench::figure {text pattern what} {
     if {![regexp -line $pattern $text -> value] || [catch {modelfit::number $value $what}]} {
         error "no $what in the run's output"
@@ -85,10 +115,13 @@ proc modelbench::main {} {
 
     # block runs at light and full load
     set paths [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root]
-    set runs {}
+    set decks {}
     foreach {name load} {light 1e-4 full 5e-3} {
-        set path [deck benches/model_blocks.spice blocks_$name $paths "vdd=$vdd iload=$load cdom=$cdom"]
-        lappend runs [modelfit::parse [simulate $path]]
+        lappend decks [deck benches/model_blocks.spice blocks_$name $paths "vdd=$vdd iload=$load cdom=$cdom"]
+    }
+    set runs {}
+    foreach text [simulateAll $decks] {
+        lappend runs [modelfit::parse $text]
     }
     lassign $runs light full
     set parameters [modelfit::parameters $light $full]
