@@ -154,10 +154,10 @@ Performance
      - extracted
    * - function
      - at most 60 mV
-     - FUNC_TT
-     - FUNC_WORST
-     - FUNC_AT
-     - extracted (67cce8d)
+     - 8.79 mV
+     - 9.40 mV
+     - ss_cold, nominal domain
+     - extracted (431f864)
    * - bias_startup
      - at most 5 us
      - 0.188 us
@@ -167,8 +167,8 @@ Performance
    * - model_match
      - at most 3 dB
      - 0.008 dB
-     - MODEL_MATCH
-     - MODEL_AT
+     - 0.031 dB
+     - ss_hot, 5 mA, 1 nF
      - model
    * - gmf1_ratio (own)
      - 0.9 to 1.1
@@ -185,14 +185,14 @@ Performance
    * - model_gmf1_ratio (own)
      - 0.9 to 1.1
      - 0.999
-     - MODEL_G1
-     - MODEL_G1_AT
+     - 0.981
+     - ss_hot
      - model
    * - model_gmf2_ratio (own)
      - 0.9 to 1.1
      - 0.985
-     - MODEL_G2
-     - MODEL_G2_AT
+     - 0.977
+     - ff_cold
      - model
    * - replica_loop (own)
      - at most -6 dB
@@ -315,9 +315,9 @@ ss_hot (1.5 V, 125 C, slow passives), ss_cold (1.5 V, -40 C, slow passives) and 
 -40 C, fast passives), at 0 and 1 nF where the row names the domain, dc_error over 30 mismatch
 samples at 1.5 and 1.8 V. In that run the function bench stopped at ss_cold and the model bench
 ran out of its time at ff_cold; the function row and the model rows at ff_cold are from commit
-67cce8d, which holds the function bench's steps within 2 ns and gives the model bench 20
-minutes (`signoff sim signoff/icereg.toml func --corner tt,ss_hot,ss_cold,ff_cold`, `signoff
-sim signoff/icereg.toml model --corner ff_cold`). Typical is the worst value at tt over the
+431f864, which runs the function bench at gmin 1e-11 and the model bench's two block decks at
+once within 20 minutes (`signoff sim signoff/icereg.toml func --corner
+tt,ss_hot,ss_cold,ff_cold`, `signoff sim signoff/icereg.toml model --corner ff_cold,tt`). Typical is the worst value at tt over the
 row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
 capacitance while the other blocks ran from schematics, which is the case for every bench of the
 whole regulator. "Schematic" means that the row's bench ran on schematic blocks alone. "Model"
@@ -371,8 +371,8 @@ top; the wake dips 69 to 197 mV, the most with 1 nF at 1.8 V, and the sleep 54 t
 Curves
 ------
 
-All curves are at tt, erramp extracted, other blocks from schematics (`make plots`, from the
-benches' own runs).
+All curves are at tt, erramp extracted, other blocks from schematics (`make plots` on commit
+431f864, from the benches' own runs).
 
 .. image:: loop_gain.png
 
@@ -408,6 +408,10 @@ These are open, and each stands in signoff/pending or in a note under doc/failur
   wake_vout_max, at most 1.32 V), and after an overload is released 1.396 V at ss_hot (own row
   overload_peak); the overshoot clamp trips at about 1.27 V but needs 10 to 20 ns to take the
   current (note "Output ceiling after fast releases"). With 1 us edges the ceiling holds.
+- After the load falls back to 0.2 mA with 1 nF the output recovers in a sawtooth of about 80 mV
+  peak to peak for about 8 us at tt (load step curve): stage 1 slews V1 back only slowly at
+  light load, and stage 2's down path fills in with short pulses each time the output leaves
+  its window. The dip stays within the undershoot row's limit (undershoot_release).
 - An abrupt wake of the domain (0.1 to 5 mA in 10 ns, 1 nF) dips the output 196 to 269 mV with
   the boost mode idle. The boost mode, which is not built yet, is meant for announced changes.
 - The overshoot clamp's push into the shunt's gate peaks at only 64 to 69 uA at ss_cold and
