@@ -184,6 +184,17 @@ source, runs the kit-rule measure and the Tcl tests, runs `signoff run` on both 
 and prints signoff/pending; its last line counts the steps, 'N passed, N failed'. Its time on
 a clean clone is recorded here after each run of it.
 
+`time .ci/run` on a clean clone of commit b05b6cb with an empty HOME, 8 cores: 36 minutes 44
+seconds wall, 178 CPU-minutes of user time and 0.8 of system time, against the 30 minutes and
+150 CPU-minutes the specification aims at, and it failed: functt had not ended within its
+15 minutes, so function_tt gave no value (the other rows stood as in the README's table, the
+open ones listed in signoff/pending). The longest benches there were functt at tt (over 15
+minutes among the other runs, about 9.5 alone) and the model bench at ff_cold (about 13 minutes,
+once for the rows and once for the planted fault erramp_gmf2_half, which it caught): at
+ff_cold every analysis of its block decks falls back to ngspice's transient operating point.
+The planted faults took 14 minutes of the run. functt's time-out is now 25 minutes; the run
+that follows is recorded below when it has ended.
+
 ## The model
 
 model/icereg.va is a Verilog-A model of the regulator for records too long for transistors
