@@ -192,8 +192,14 @@ open ones listed in signoff/pending). The longest benches there were functt at t
 minutes among the other runs, about 9.5 alone) and the model bench at ff_cold (about 13 minutes,
 once for the rows and once for the planted fault erramp_gmf2_half, which it caught): at
 ff_cold every analysis of its block decks falls back to ngspice's transient operating point.
-The planted faults took 14 minutes of the run. functt's time-out is now 25 minutes; the run
-that follows is recorded below when it has ended.
+The planted faults took 14 minutes of the run. functt's time-out is now 25 minutes.
+
+`time .ci/run` on a clean clone of commit 59030da with an empty HOME, 8 cores: 37 minutes 43
+seconds wall, 186 CPU-minutes of user time and 0.8 of system time; it passed, '6 passed, 0
+failed', with icereg's sign-off OPEN on the rows listed in signoff/pending and erramp's SIGNOFF
+PASS. functt took 16.3 minutes in it, the longest bench, and the model bench at ff_cold about
+13 minutes, twice. The 30 minutes and 150 CPU-minutes are not met yet; on a 2-core machine the
+whole run would take several times as long.
 
 ## The model
 
