@@ -53,8 +53,13 @@ proc modelbench::simulate {path} {
     if {[catch {exec ngspice -b [file tail $path] > $log 2> $notes} message]} {
         error "ngspice failed on [file tail $path]: $message"
     }
-    set text [slurp $log]
-    if {[regexp -line {^(Error|.*[Ff]atal).*$} "$text\n[slurp $notes]" line]} {
+    return [output $path]
+}
+
+# A run's output, with any error line in it or in its notes treated as a failed run.
+proc modelbench::output {path} {
+    set text [slurp [file rootname $path].log]
+    if {[regexp -line {^(Error|.*[Ff]atal).*$} "$text\n[slurp [file rootname $path].err]" line]} {
         error "[file tail $path]: $line"
     }
     return $text
@@ -81,11 +86,7 @@ proc modelbench::simulateAll {paths} {
     }
     set texts {}
     foreach path $paths {
-        set text [slurp [file rootname $path].log]
-        if {[regexp -line {^(Error|.*[Ff]atal).*$} "$text\n[slurp [file rootname $path].err]" line]} {
-            error "[file tail $path]: $line"
-        }
-        lappend texts $text
+        lappend texts [output $path]
     }
     return $texts
 }
