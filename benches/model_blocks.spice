@@ -43,7 +43,7 @@ Bhvreff hvreff 0 v=v(xreg.xcore.vreff)
 Vvreff hvreff xblk.xcore.vreff 0 ac 0
 
 * pass device alone, replica drains held
-xpass bin ppg pout pisns1 pisns2 pilim ppgmax pass
+xpass bin 0 ppg pout pisns1 pisns2 pilim ppgmax pass
 Bhppg hppg 0 v=v(xreg.xcore.pg)
 Vppg hppg ppg 0 ac 0
 Bhpout hpout 0 v=v(vout)

@@ -190,23 +190,44 @@ proc modelfit::parameters {a b} {
     set cm1 [expr {-[lindex [admittance $b y vout vv1] 1]/$w}]
     dict set p cm1 $cm1
 
-    # Stage 2: the adaptive sink is the fixed sink plus the mirrored replica current, so its
-    # mirror gain comes from the cut-off current and the replica current at both loads, and its
-    # curve in Vsg from the replica's own transconductance. The replica stays saturated when
-    # the pass device nears triode at low supply, so the pass curve cannot stand in for it.
+    # Stage 2: the adaptive sink mirrors the stage-2 replica, whose gate follows PG through a
+    # low-pass, g/(1 + j w taur) at 10 kHz, so the replica's time constant comes from the phase
+    # of its full-load admittance, and its EKV curve from its currents at both loads with its DC
+    # slope at full load. The replica stays saturated when the pass device nears triode at low
+    # supply, so the pass curve cannot stand in for it. The mirror's small-signal gain is not
+    # its DC chord (at ss_hot and 1.5 V Ma nears triode at full load), so at each load it is
+    # taken from the imaginary part of PG's admittance, whose own capacitance beyond Cm2 is the
+    # pass device's gate as the pass-alone run has it.
     set sinka [dict get $a limit2]
     set sinkb [dict get $b limit2]
     set replicaa [dict get $a op ireplica]
     set replicab [dict get $b op ireplica]
-    set mirror [expr {($sinkb - $sinka)/($replicab - $replicaa)}]
-    set isink0 [expr {$sinka - $mirror*$replicaa}]
-    set greplica [expr {$mirror*[lindex [admittance $b pass vppg vpisns2] 0]}]
-    set greplicaa [expr {$mirror*[lindex [admittance $a pass vppg vpisns2] 0]}]
-    lassign [ekvFit $vsga [expr {$sinka - $isink0}] $vsgb [expr {$sinkb - $isink0}] $greplica] is4 vt4 vs4
-    dict set p isink0 $isink0
+    set chord [expr {($sinkb - $sinka)/($replicab - $replicaa)}]
+    set cm2 [expr {-[lindex [admittance $b y vout vpg] 1]/$w}]
+    foreach run [list $a $b] end {a b} {
+        lassign [admittance $run pass vppg vpisns2] rre rim
+        set gain($end) $chord
+        if {$rim < 0} {
+            set gate [lindex [admittance $run pass vppg vppg] 1]
+            set gain($end) [expr {([lindex [admittance $run y vpg vpg] 1] - $gate - $w*$cm2)/-$rim}]
+            if {!($gain($end) > 0 && $gain($end) < 2*$chord)} {
+                error [format "sink gain %.3g at %s load is outside 0 to twice its chord %.3g" \
+                    $gain($end) [expr {$end eq "a" ? "light" : "full"}] $chord]
+            }
+        }
+        set sink($end) [list [expr {$gain($end)*$rre}] [expr {$gain($end)*$rim}]]
+    }
+    lassign [admittance $b pass vppg vpisns2] rre rim
+    set taur [expr {max(0.0, -$rim/($rre*$w))}]
+    set greplica [expr {$rre*(1 + pow($w*$taur, 2))}]
+    lassign [ekvFit $vsga $replicaa $vsgb $replicab $greplica] is4 vt4 vs4
     dict set p is4 $is4
     dict set p vt4 $vt4
     dict set p vs4 $vs4
+    dict set p taur $taur
+    foreach {name value} [list ira $replicaa irb $replicab isa $sinka isb $sinkb mga $gain(a) mgb $gain(b)] {
+        dict set p $name $value
+    }
     set gm2 [expr {-[lindex [admittance $b y vv1 vpg] 0]}]
     lassign [ekvFit [dict get $a op v1] $sinka [dict get $b op v1] $sinkb $gm2] is2 vt2 vs2
     dict set p is2 $is2
@@ -215,7 +236,6 @@ proc modelfit::parameters {a b} {
 
     # Cm2 as PG sees it when VOUT is driven. PG's drive of VOUT sees more, mostly the pass
     # device's drain charge following its gate, which a capacitor cannot give both ways.
-    set cm2 [expr {-[lindex [admittance $b y vout vpg] 1]/$w}]
     dict set p cm2 $cm2
     dict set p cpgout [expr {-[lindex [admittance $b y vpg vout] 1]/$w - $cm2}]
 
@@ -250,8 +270,8 @@ proc modelfit::parameters {a b} {
     # what is left of each admittance, at both loads
     lassign [admittance $a pass vppg vpout] gm3a
     lassign [admittance $a pass vpout vpout] gds3a
-    set left(a) [residuals $a $gm3a $gds3a $greplicaa $cm1 $cm2 $rdiv]
-    set left(b) [residuals $b $gm3 $gds3 $greplica $cm1 $cm2 $rdiv]
+    set left(a) [residuals $a $gm3a $gds3a $sink(a) $cm1 $cm2 $rdiv]
+    set left(b) [residuals $b $gm3 $gds3 $sink(b) $cm1 $cm2 $rdiv]
     foreach end {a b} {
         dict for {name value} $left($end) {
             dict set p $name$end $value
@@ -276,8 +296,9 @@ proc modelfit::parameters {a b} {
 }
 
 # Residual terms of one load's admittances once the model's own terms are taken out: output
-# conductances, the supply paths, the replica share of stage 1's balance and the gate coupling
-proc modelfit::residuals {run gm3 gds3 greplica cm1 cm2 rdiv} {
+# conductances, the supply paths, the replica share of stage 1's balance and the gate coupling.
+# sink is the adaptive sink's admittance at 10 kHz as {re im}.
+proc modelfit::residuals {run gm3 gds3 sink cm1 cm2 rdiv} {
     variable omega
     set w $omega
     set r [dict create]
@@ -293,12 +314,13 @@ proc modelfit::residuals {run gm3 gds3 greplica cm1 cm2 rdiv} {
 
     # An output conductance that comes out below zero is the replica split's error at light
     # load, not a property of the stage, and a negative one stalls the operating point.
+    lassign $sink gsink bsink
     lassign [admittance $run y vpg vpg] gpg bpg
-    dict set r go2 [expr {max(0.0, $gpg + $greplica)}]
-    dict set r cpg [expr {$bpg/$w - $cm2}]
+    dict set r go2 [expr {max(0.0, $gpg + $gsink)}]
+    dict set r cpg [expr {($bpg + $bsink)/$w - $cm2}]
     lassign [admittance $run y vin vpg] gin bin
-    dict set r g2in [expr {$gin - $greplica}]
-    dict set r c2in [expr {$bin/$w}]
+    dict set r g2in [expr {$gin - $gsink}]
+    dict set r c2in [expr {($bin - $bsink)/$w}]
 
     dict set r gout [expr {max(0.0, [lindex [admittance $run y vout vout] 0] - $gds3 - 1/$rdiv)}]
     lassign [admittance $run y vin vout] g3in c3in

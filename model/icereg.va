@@ -6,7 +6,7 @@
 module icereg_model(vin, vout, vss, vref, en);
     inout vin, vout, vss, vref, en;
     electrical vin, vout, vss, vref, en;
-    electrical vreff, fb, v1, pg, mirror, down, up;
+    electrical vreff, fb, v1, pg, pgf, mirror, down, up;
 
     // operating point of the block runs at full load
     parameter real vinq = 1.65;
@@ -35,14 +35,22 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real vosa = 0;
     parameter real cm1 = 20e-12;
 
-    // stage 2: the input device as an EKV curve, the adaptive sink as the replica's, Cm2
+    // stage 2: the input device as an EKV curve; the stage-2 replica as an EKV curve behind its
+    // gate's time constant, and the adaptive sink as its mirror, given by the sink and its gain at
+    // the replica currents of both loads; Cm2
     parameter real is2 = 1e-6 from (0:inf);
     parameter real vt2 = 0.6;
     parameter real vs2 = 0.05 from (0:inf);
-    parameter real isink0 = 1e-6;
     parameter real is4 = 1e-6 from (0:inf);
     parameter real vt4 = 0.5;
     parameter real vs4 = 0.05 from (0:inf);
+    parameter real taur = 0 from [0:inf);
+    parameter real ira = 1e-7 from (0:inf);
+    parameter real irb = 1e-5 from (0:inf);
+    parameter real isa = 1e-6;
+    parameter real isb = 1e-5;
+    parameter real mga = 1;
+    parameter real mgb = 1;
     parameter real cm2 = 20e-12;
     parameter real cpgout = 0;
 
@@ -93,7 +101,7 @@ module icereg_model(vin, vout, vss, vref, en);
     parameter real iq0 = 20e-6;
     parameter real kq = 0;
 
-    real igate, ip, share, within, balance, gm1, tau1, i1up, i1down, light, vd, i1, isrc, isink, enable;
+    real igate, irep, ip, share, within, balance, gm1, tau1, i1up, i1down, light, vd, i1, isrc, isink, enable;
     real u, steer, idown, iup, below;
     real go1, c1, a1, g1in, c1in, c1pg, go2, cpg, g2in, c2in, gout, g3in, c3in, crr, crin, crfb, crpg, cff, cfin, cfr, cfpg;
 
@@ -145,6 +153,24 @@ module icereg_model(vin, vout, vss, vref, en);
         begin
             passed = rectified(drive, width);
             charging = (off + state)*(passed - state) + (drive - passed)*state;
+        end
+    endfunction
+
+    // Sink against the replica current: the cubic through both loads' sinks with both loads'
+    // gains, straight beyond them. Its gain falls at full load, where Ma nears triode.
+    analog function real mirrored;
+        input i, ia, ib, sa, sb, ga, gb;
+        real i, ia, ib, sa, sb, ga, gb, h, t;
+        begin
+            h = ib - ia;
+            t = (i - ia)/h;
+            if (i <= ia)
+                mirrored = sa + ga*(i - ia);
+            else if (i >= ib)
+                mirrored = sb + gb*(i - ib);
+            else
+                mirrored = (2*t*t*t - 3*t*t + 1)*sa + (t*t*t - 2*t*t + t)*h*ga
+                    + (3*t*t - 2*t*t*t)*sb + (t*t*t - t*t)*h*gb;
         end
     endfunction
 
@@ -209,8 +235,11 @@ module icereg_model(vin, vout, vss, vref, en);
         // the stage-1 mirror pole moves with the tail current
         tau1 = 1/floored(1/(tau1a + 1e-12) + (1/(tau1b + 1e-12) - 1/(tau1a + 1e-12))*share, 0.5/(tau1a + 1e-12));
 
-        // adaptive sink on PG: fixed part and the mirrored stage-2 replica
-        isink = isink0 + enable*is4*ekv((V(vin, pg) - vt4)/vs4);
+        // adaptive sink on PG: fixed part and the mirrored stage-2 replica, whose gate follows
+        // PG through a low-pass held to VIN
+        I(pgf, vss) <+ V(pgf, pg) + taur*ddt(V(pgf, vin));
+        irep = enable*is4*ekv((V(vin, pgf) - vt4)/vs4);
+        isink = mirrored(irep, ira, irb, isa, isb, mga, mgb);
 
         // reference filter
         I(vref, vreff) <+ gss*V(vref, vreff);

@@ -6,7 +6,7 @@
 xbias VIN VSS EN VBP VBN ENI ENB RDY bias
 xssref VIN VSS ENI RDY VREF VREFF ssref
 xamp VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 ENI PGMAX erramp
-xpass VIN PG VOUT ISNS1 ISNSP ILIM PGMAX pass
+xpass VIN VSS PG VOUT ISNS1 ISNSP ILIM PGMAX pass
 xlimit VIN VSS VBP VBN PG ILIM ilimit
 xbleed VIN VSS VBN ENI RDY VOUT ISNS1 ISNS2 HELP bleed
 xdiv VOUT FBDIV TAPDIV VSS fbdiv

@@ -21,10 +21,10 @@ proc near {value expected {fraction 1e-6}} {
 # window, its steps and the clamp from the model's equations for them.
 set truth [dict create gm1a 1.7e-5 tau1a 2e-7 gm1b 1.4e-4 tau1b 4e-8 go1 2.5e-7 c1 2e-13 \
     cm1 16e-12 a1 8.5e-6 g1in -2.6e-7 c1in 2.6e-13 c1pg -3e-13 cm2 19e-12 cpgout 2.6e-12 \
-    go2 5e-6 cpg 5e-13 g2in -3.6e-6 c2in 6e-12 kf1 0.999 kf2 0.987 gout 2e-6 \
+    go2 5e-6 cpg 2e-12 g2in -3.6e-6 c2in 6e-12 kf1 0.999 kf2 0.987 gout 2e-6 \
     cout 22e-12 g3in 1.5e-6 c3in 1.4e-12 gss 7e-6 crr 9.7e-12 crin -6.7e-14 crfb -5.8e-14 \
     crpg 6.3e-14 cff 6.9e-14 cfin -6.8e-14 cfr -6e-14 cfpg 6.4e-14 gm3 0.034 gds3 6.5e-4 \
-    greplica 1.0e-4 gm2 1.6e-4 rdiv 29000.0 vwos -7e-4 vwin 0.135 pwin 3.7 ewin 0.14 \
+    greplica 1.0e-4 taur 4e-6 gm2 1.6e-4 rdiv 29000.0 vwos -7e-4 vwin 0.135 pwin 3.7 ewin 0.14 \
     idnmax 2.75e-4 iupmax 3.4e-4 ldn 0.2 lup 0.06 taudn 6e-10 offdn 1.2e-6 tauup 1.6e-9 \
     offup 4e-5 vsgmax 0.503 vclamp 8e-4]
 
@@ -105,7 +105,9 @@ proc runs {} {
     dict set a limit1 {-5.5e-6 5.6e-6}
     dict set b limit1 {-4e-5 5.4e-5}
     dict set a limit2 2.05e-6
+    # The sink's DC chord is 0.98 of the replica current, its small-signal gain 0.85 at both loads.
     set mirror 0.98
+    set gain 0.85
     dict set b limit2 [expr {2.05e-6 + $mirror*(1.55e-5 - 4.9e-7)}]
     dict set a rejection 42.0
     dict set b rejection 48.0
@@ -123,8 +125,9 @@ proc runs {} {
         dict set y vin vv1 [list [expr {[truth g1in] + [truth a1]*$gm3}] [expr {$w*[truth c1in]}]]
         dict set y vv1 vpg [list [expr {-[truth gm2]}] 0]
         dict set y vv1 vout [list [expr {[truth kf2]*[truth gm2]}] [expr {-$w*[truth cm1]}]]
-        dict set y vpg vpg [list [expr {[truth go2] - [truth greplica]}] [expr {$w*([truth cpg] + [truth cm2])}]]
-        dict set y vin vpg [list [expr {[truth g2in] + [truth greplica]}] [expr {$w*[truth c2in]}]]
+        lassign [lagged [truth greplica] [truth taur] $w] sre sim
+        dict set y vpg vpg [list [expr {[truth go2] - $sre}] [expr {$w*([truth cpg] + [truth cm2]) - $sim}]]
+        dict set y vin vpg [list [expr {[truth g2in] + $sre}] [expr {$w*[truth c2in] + $sim}]]
         dict set y vout vpg [list 0 [expr {-$w*[truth cm2]}]]
         dict set y vpg vout [list $gm3 [expr {-$w*([truth cm2] + [truth cpgout])}]]
         dict set y vout vout [list [expr {[truth gout] + $gds3 + 1/[truth rdiv]}] \
@@ -153,8 +156,8 @@ proc runs {} {
     foreach run {a b} {
         dict set $run pass vppg vpout [list $gm3 0]
         dict set $run pass vpout vpout [list $gds3 0]
-        dict set $run pass vppg vppg [list 0 [expr {$w*2e-12}]]
-        dict set $run pass vppg vpisns2 [list [expr {[truth greplica]/$mirror}] 0]
+        dict set $run pass vppg vppg [list 0 [expr {$w*[truth cpg]}]]
+        dict set $run pass vppg vpisns2 [lagged [expr {[truth greplica]/$gain}] [truth taur] $w]
     }
     return [list $a $b]
 }
@@ -184,6 +187,10 @@ test modelfit-1.4 {stage 2: output conductance and supply path once the replica 
     }]
 } -result {ok ok ok ok ok ok ok ok ok}
 
+test modelfit-1.18 {stage 2: the replica gate's time constant from the sink's phase} -body {
+    near [dict get $fitted taur] [truth taur]
+} -result ok
+
 test modelfit-1.5 {PG's drive of VOUT beyond Cm2} -body {
     near [dict get $fitted cpgout] [truth cpgout]
 } -result ok
@@ -200,18 +207,31 @@ test modelfit-1.7 {divider halves and the pass output conductance} -body {
         [near [dict get $fitted lambda3] [expr {[truth gds3]/5.07e-3}]]
 } -result {ok ok ok}
 
-test modelfit-1.8 {pass and sink curves pass through both operating points} -body {
+test modelfit-1.8 {pass, replica and stage-2 curves pass through both operating points} -body {
     set p $fitted
     set vsga [expr {1.65 - 1.07}]
     set vsgb [expr {1.6495 - 0.78}]
-    set isink0 [dict get $p isink0]
     list [near [modelfit::ekvCurrent [dict get $p is3] [dict get $p vt3] [dict get $p vs3] $vsga] 1.5e-4] \
         [near [modelfit::ekvCurrent [dict get $p is3] [dict get $p vt3] [dict get $p vs3] $vsgb] 5.07e-3] \
         [near [modelfit::ekvSlope [dict get $p is3] [dict get $p vt3] [dict get $p vs3] $vsgb] [truth gm3] 1e-5] \
-        [near [expr {$isink0 + [modelfit::ekvCurrent [dict get $p is4] [dict get $p vt4] [dict get $p vs4] $vsgb]}] [dict get $full limit2]] \
-        [near [modelfit::ekvSlope [dict get $p is4] [dict get $p vt4] [dict get $p vs4] $vsgb] [truth greplica] 1e-5] \
+        [near [modelfit::ekvCurrent [dict get $p is4] [dict get $p vt4] [dict get $p vs4] $vsga] 4.9e-7] \
+        [near [modelfit::ekvCurrent [dict get $p is4] [dict get $p vt4] [dict get $p vs4] $vsgb] 1.55e-5] \
+        [near [modelfit::ekvSlope [dict get $p is4] [dict get $p vt4] [dict get $p vs4] $vsgb] [expr {[truth greplica]/0.85}] 1e-5] \
         [near [modelfit::ekvSlope [dict get $p is2] [dict get $p vt2] [dict get $p vs2] 0.79] [truth gm2] 1e-5]
+} -result {ok ok ok ok ok ok ok}
+
+test modelfit-1.19 {stage 2: the sink at both loads with its small-signal gain, not its chord} -body {
+    set p $fitted
+    list [near [dict get $p ira] 4.9e-7] [near [dict get $p irb] 1.55e-5] \
+        [near [dict get $p isa] 2.05e-6] [near [dict get $p isb] [expr {2.05e-6 + 0.98*(1.55e-5 - 4.9e-7)}]] \
+        [near [dict get $p mga] 0.85] [near [dict get $p mgb] 0.85]
 } -result {ok ok ok ok ok ok}
+
+test modelfit-1.20 {stage 2: a sink gain beyond twice its chord fails} -body {
+    lassign [runs] light full
+    dict set full y vpg vpg [list 0 1e-3]
+    modelfit::parameters $light $full
+} -returnCodes error -match glob -result {sink gain * at full load is outside 0 to twice its chord *}
 
 test modelfit-1.10 {error window: shape and full currents of both paths} -body {
     lmap name {vwos vwin pwin ewin idnmax iupmax} {near [dict get $fitted $name] [truth $name] 1e-4}
@@ -316,7 +336,7 @@ test modelfit-3.5 {parse: a missing operating point value fails} -body {
 
 test modelfit-1.9 {an output conductance below zero is held at zero} -body {
     lassign [runs] light full
-    dict set light y vpg vpg [list [expr {-[truth greplica] - 1e-6}] 0]
+    dict set light y vpg vpg [list [expr {-[truth greplica] - 1e-6}] [lindex [dict get $light y vpg vpg] 1]]
     dict get [modelfit::parameters $light $full] go2a
 } -result 0.0
 
