@@ -88,33 +88,33 @@ Performance
      - Source
    * - dc_error
      - at most 36 mV
-     - 8.02 mV
-     - 9.09 mV
-     - ss_hot, 1.8 V, sample 13 of 30
+     - 7.65 mV
+     - 8.71 mV
+     - ss_hot, 1.8 V, sample 10 of 30
      - extracted
    * - phase_margin
      - at least 45 deg
-     - 54.7 deg
-     - 52.3 deg
+     - 52.4 deg
+     - 49.3 deg
      - ff_cold, 5 mA, 1 nF
      - extracted
    * - stability_noload
      - at least 45 deg
-     - 59.9 deg
-     - 57.1 deg
+     - 55.7 deg
+     - 52.4 deg
      - ff_cold, no load, 1 nF
      - extracted
    * - psrr_10k
      - at least 40 dB
-     - 48.4 dB
-     - 47.1 dB
+     - 48.3 dB
+     - 46.5 dB
      - ss_hot, 5 mA, 0 nF
      - extracted
    * - psrr_100k (stretch)
      - at least 25 dB
-     - 36.2 dB
-     - 30.2 dB
-     - ss_hot, 5 mA, 0 nF
+     - 35.6 dB
+     - 28.4 dB
+     - ss_hot, 5 mA, 1 nF
      - extracted
    * - dropout
      - at most 250 mV
@@ -124,55 +124,61 @@ Performance
      - extracted
    * - undershoot
      - at most 150 mV
-     - 80.7 mV
-     - 104.7 mV
+     - 83.2 mV
+     - 107.2 mV
      - ss_hot, 1 nF
+     - extracted
+   * - undershoot_full_supply (own)
+     - at most 150 mV
+     - 81.4 mV
+     - 89.6 mV
+     - ss devices, 1.8 V, 27 C, 1 nF
      - extracted
    * - startup_settle
      - at most 20 us
-     - 7.28 us
-     - 12.2 us
-     - ss_hot, 0.1 mA, 1 nF
+     - 6.88 us
+     - 11.3 us
+     - ss_cold, 0.1 mA, 1 nF
      - extracted
    * - startup_peak
      - at most 1.32 V
-     - 1.200 V
-     - 1.233 V
-     - ff_cold, 0.1 mA, 0 nF
+     - 1.201 V
+     - 1.214 V
+     - ss_cold, 0.1 mA, 0 nF
      - extracted
    * - iq
      - at most 100 uA
-     - 80.4 uA
-     - 80.4 uA
+     - 80.5 uA
+     - 80.5 uA
      - tt, 1.8 V
      - extracted
    * - function_tt
      - at least 40 dB
-     - 48.5 dB
-     - 48.5 dB
+     - 48.3 dB
+     - 48.3 dB
      - tt, nominal domain
      - extracted
    * - function
      - at most 60 mV
-     - 8.79 mV
-     - 9.40 mV
-     - ss_cold, nominal domain
-     - extracted (431f864)
+     - 9.00 mV
+     - 10.2 mV
+     - ss_hot, nominal domain
+     - extracted
    * - bias_startup
      - at most 5 us
      - 0.188 us
-     - 0.239 us
+     - 0.238 us
      - ss_cold
      - schematic
    * - model_match
      - at most 3 dB
      - 0.008 dB
-     - 0.031 dB
+     - 0.050 dB
      - ss_hot, 5 mA, 1 nF
      - model
    * - gmf1_ratio (own)
      - 0.9 to 1.1
-     - 1.002
+     - 0.999
      - 0.981
      - ss_hot, 5 mA bias point
      - schematic
@@ -196,93 +202,93 @@ Performance
      - model
    * - replica_loop (own)
      - at most -6 dB
-     - -13.4 dB
-     - -11.8 dB
-     - ff_cold, 5 mA, 1 nF
+     - -35.4 dB
+     - -33.9 dB
+     - ff_cold, 1 mA, 1 nF
      - extracted
    * - overload_recovery (own)
      - at most 20 us
      - not run at tt
-     - 17.7 us
+     - 18.8 us
      - ff_cold
      - extracted
    * - overload_peak (own)
      - at most 1.32 V
-     - 1.287 V
-     - 1.396 V
+     - 1.302 V
+     - 1.393 V
      - ss_hot
      - extracted, missed
    * - startup_ramp (own)
      - at most 100 mV
-     - 127 mV
-     - 140.3 mV
-     - ff_cold, 5 mA, 1 nF
+     - 98.1 mV
+     - 106.2 mV
+     - ff_cold, 0.1 mA, 1 nF
      - extracted, missed
    * - undershoot_release (own)
      - at most 150 mV
-     - 73.8 mV
-     - 95.9 mV
+     - 68.9 mV
+     - 91.1 mV
      - ss_hot, 1 nF
      - extracted
    * - step_peak (own)
      - at most 150 mV
-     - 81.4 mV
-     - 86.5 mV
+     - 58.8 mV
+     - 67.3 mV
      - ss_hot, 0 nF
      - extracted
    * - overshoot_release (own)
      - at most 150 mV
-     - 19.1 mV
-     - 24.5 mV
-     - ff_cold, 1 nF
+     - 31.6 mV
+     - 58.3 mV
+     - ss_hot, 0 nF
      - extracted
    * - full_undershoot (own)
      - at most 150 mV
-     - 110.1 mV
-     - 142.6 mV
+     - 111.2 mV
+     - 143.3 mV
      - ss_hot, 0 nF
      - extracted
    * - full_step_peak (own)
      - at most 150 mV
-     - 81.7 mV
-     - 89.7 mV
+     - 56.9 mV
+     - 67.4 mV
      - ss_hot, 0 nF
      - extracted
    * - full_overshoot (own)
      - at most 150 mV
-     - 39.6 mV
-     - 65.4 mV
+     - 66.1 mV
+     - 118.0 mV
      - ss_hot, 0 nF
      - extracted
    * - full_release (own)
      - at most 150 mV
-     - 82.4 mV
-     - 105.3 mV
+     - 69.8 mV
+     - 87.1 mV
      - ss_hot, 0 nF
      - extracted
    * - ldstep_vout_max (own)
      - at most 1.32 V
-     - 1.280 V
-     - 1.285 V
+     - 1.262 V
+     - 1.313 V
      - ss_hot, 0 nF
      - extracted
    * - wake_vout_max (own)
      - at most 1.32 V
-     - 1.343 V
-     - 1.359 V
-     - ss_hot, 1.8 V, 1 nF, 10 ns
+     - 1.327 V
+     - 1.344 V
+     - ss_hot, 1.5 V, 1 nF, 10 ns
      - extracted, missed
    * - wake_vout_max_slow (own)
      - at most 1.32 V
-     - 1.277 V
-     - 1.305 V
-     - ss_hot, 1.8 V, 1 nF, 1 us
+     - 1.255 V
+     - 1.272 V
+     - ss_hot, 1.5 V, 0 nF, 1 us
      - extracted
    * - sleep_dip (own)
      - at most 150 mV
-     - 139.9 mV
-     - 145.7 mV
-     - ff_cold, 1.8 V, 1 nF
+     - 134.3 mV
+     - 134.3 mV
+     - tt, 1.8 V, 1 nF
      - extracted
    * - clamp_margin (own)
      - at least 45 deg
@@ -309,16 +315,12 @@ Performance
      - ss_hot
      - extracted
 
-Figures come from the sign-off run of commit a452e17 (`signoff run signoff/icereg.toml`, 29
-minutes wall and 130 CPU-minutes on 8 cores): every row at the corners tt (1.65 V, 27 C),
-ss_hot (1.5 V, 125 C, slow passives), ss_cold (1.5 V, -40 C, slow passives) and ff_cold (1.8 V,
--40 C, fast passives), at 0 and 1 nF where the row names the domain, dc_error over 30 mismatch
-samples at 1.5 and 1.8 V. In that run the function bench stopped at ss_cold and the model bench
-ran out of its time at ff_cold; the function row and the model rows at ff_cold are from commit
-431f864, which runs the function bench at gmin 1e-11 and the model bench's two block decks at
-once within 20 minutes (`signoff sim signoff/icereg.toml func --corner
-tt,ss_hot,ss_cold,ff_cold`, `signoff sim signoff/icereg.toml model --corner ff_cold,tt`). Typical is the worst value at tt over the
-row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
+Figures come from the sign-off run of commit 490c307 (`signoff run signoff/icereg.toml`):
+every row at the corners tt (1.65 V, 27 C), ss_hot (1.5 V, 125 C, slow passives), ss_cold
+(1.5 V, -40 C, slow passives) and ff_cold (1.8 V, -40 C, fast passives), at 0 and 1 nF where the
+row names the domain, dc_error over 30 mismatch samples at 1.5 and 1.8 V, and the undershoot
+row also at 1.8 V with ss and tt devices at -40 and 27 C (undershoot_full_supply). Typical is
+the worst value at tt over the row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
 capacitance while the other blocks ran from schematics, which is the case for every bench of the
 whole regulator. "Schematic" means that the row's bench ran on schematic blocks alone. "Model"
 figures come from the Verilog-A model (doc/model.rst), built at each corner from that corner's
@@ -331,7 +333,11 @@ Stage 2 has an error window around the regulated level: once FB is about 19 mV f
 (38 mV at VOUT, tt; 15 to 25 mV over the corners) a down path sinks PG or an up path sources
 it, each growing with the error and ending with it. PG's upper limit is the gate of a 1:50
 replica of the pass device carrying a quarter of a bias unit, so the pass device is never
-switched below about half of its 50 uA floor. An overshoot clamp on VOUT conducts above about
+switched below about half of its 50 uA floor. Stage 2's load-following sink takes its current
+from a replica whose gate follows PG through a low-pass of about 4 us, so within a load step it
+does not pull PG further on its own; a 0 to 5 mA step with a 1 us edge then keeps the supply
+current below 6 mA, far from the current limit (scratch runs at 1.8 V, note "Adaptive sink ran
+the pass current past the load"). An overshoot clamp on VOUT conducts above about
 1.27 V (a tap of the divider at 17/36 against VREFF): a 700/0.45 um shunt driven by a linear
 OTA, which holds it while it conducts (loop margin at least 59 degrees), and a push comparator
 whose push into the shunt's gate peaks at 106 uA at tt (64 to 129 uA over the corners). It
@@ -348,31 +354,31 @@ give, over the four corners and 1.5 and 1.8 V (wake bench, same run):
      - Worst
      - At
    * - dip after the wake
-     - 222.7 mV
-     - 269.2 mV
+     - 225.2 mV
+     - 294.7 mV
      - ss_cold, 1.8 V
    * - highest output after the wake
-     - 1.314 V
-     - 1.359 V
+     - 1.289 V
+     - 1.328 V
      - ss_hot, 1.8 V
    * - highest output after the sleep
-     - 1.325 V
-     - 1.342 V
+     - 1.327 V
+     - 1.344 V
      - ss_hot, 1.5 V
    * - dip after the sleep
-     - 128.6 mV
-     - 145.7 mV
-     - ff_cold, 1.8 V
+     - 120.7 mV
+     - 134.3 mV
+     - tt, 1.8 V
 
 The wake's dip is for the boost mode, which announces the change; no linear loop on this
-supply current holds it. The same changes with 1 us edges stay within 1.256 to 1.305 V at the
-top; the wake dips 69 to 197 mV, the most with 1 nF at 1.8 V, and the sleep 54 to 91 mV.
+supply current holds it. The same changes with 1 us edges stay within 1.240 to 1.272 V at the
+top; the wake dips 71 to 117 mV and the sleep 43 to 84 mV.
 
 Curves
 ------
 
 All curves are at tt, erramp extracted, other blocks from schematics (`make plots` on commit
-431f864, from the benches' own runs).
+490c307, from the benches' own runs).
 
 .. image:: loop_gain.png
 
@@ -404,25 +410,29 @@ Known limitations
 
 These are open, and each stands in signoff/pending or in a note under doc/failures.
 
-- After a 10 ns release of 4.9 mA with 1 nF the output reaches 1.311 to 1.359 V (own row
-  wake_vout_max, at most 1.32 V), and after an overload is released 1.396 V at ss_hot (own row
+- After a 10 ns release of 4.9 mA with 1 nF the output reaches 1.311 to 1.344 V (own row
+  wake_vout_max, at most 1.32 V), and after an overload is released 1.393 V at ss_hot (own row
   overload_peak); the overshoot clamp trips at about 1.27 V but needs 10 to 20 ns to take the
   current (note "Output ceiling after fast releases"). With 1 us edges the ceiling holds.
 - After the load falls back to 0.2 mA with 1 nF the output recovers in a sawtooth of about 80 mV
   peak to peak for about 8 us at tt (load step curve): stage 1 slews V1 back only slowly at
   light load, and stage 2's down path fills in with short pulses each time the output leaves
   its window. The dip stays within the undershoot row's limit (undershoot_release).
-- An abrupt wake of the domain (0.1 to 5 mA in 10 ns, 1 nF) dips the output 196 to 269 mV with
+- An abrupt wake of the domain (0.1 to 5 mA in 10 ns, 1 nF) dips the output 203 to 295 mV with
   the boost mode idle. The boost mode, which is not built yet, is meant for announced changes.
+  The output's recovery after such a wake can trip the overshoot clamp, which then lets go
+  only slowly, and in scratch runs at ff_cold, ss_cold and tt the supply current then reached
+  the current limit for a few microseconds.
 - The overshoot clamp's push into the shunt's gate peaks at only 64 to 69 uA at ss_cold and
   ss_hot (at least 100 uA planned), where the bias unit is smallest.
-- While the soft start ramps, VOUT runs up to 140.3 mV ahead of twice VREFF at ff_cold, 5 mA and
-  1 nF (own row startup_ramp, at most 100 mV). Settling and peak stay within the specification.
+- While the soft start ramps, VOUT runs up to 106.2 mV ahead of twice VREFF at ff_cold, 0.1 mA
+  and 1 nF (own row startup_ramp, at most 100 mV). Settling and peak stay within the specification.
 - The start-up help, and with it the hold on the overshoot clamp, falls below 0.7 V about 29 us after RDY
   at ss_hot, 38 us at tt and 90 us at ss_cold: until then the clamp does not act and the
   regulator draws up to 1 mA more.
-- The loop's margin at 5 mA is 52.3 to 54.7 degrees at tt, ss_hot and ff_cold, below the
-  architecture's 55 degrees (the specification's 45 hold).
+- The loop's margin is 49.3 to 53.0 degrees at 5 mA at tt, ss_hot and ff_cold, and 51.7 at
+  1 mA and 52.4 with no load at ff_cold, below the architecture's 55 degrees (the
+  specification's 45 hold).
 - At the crossing corners run outside CI some rows miss; doc/crossings.rst has the record and
   signoff/pending the misses.
 - Supply ripple between about 1 and 4 MHz is not rejected: on the model of the earlier

@@ -215,7 +215,7 @@ brings, in scratch runs of its own (T1 to T7), and a reading of the revised plan
 E5. This revision builds T1, T2, T3 and E4. T4 to T7 and E2 are the next revision's, and E1,
 E3 and E5 belong to the boost mode; each of those stands in signoff/pending under a key with
 no colon until it is built. The figures under "Covered by" are from the sign-off run named in
-the README, of commit a452e17 (erramp extracted, the other blocks from their schematics).
+the README, of commit 490c307 (erramp extracted, the other blocks from their schematics).
 
 .. list-table::
    :header-rows: 1
@@ -242,8 +242,8 @@ the README, of commit a452e17 (erramp extracted, the other blocks from their sch
        "Keepers turned the fast paths into a linear path").
      - ldstep rows step_peak, overshoot_release, undershoot_release and full_undershoot,
        full_step_peak, full_overshoot, full_release (0 and 1 nF, every corner): all met, the largest
-       full_undershoot 142.6 mV (ss_hot, 0 nF), full_release 105.3 mV, undershoot_release
-       95.9 mV (ss_hot, 1 nF), step_peak 86.5 mV, full_overshoot 65.4 mV
+       full_undershoot 143.3 mV (ss_hot, 0 nF), full_overshoot 118.0 mV, undershoot_release
+       91.1 mV (ss_hot, 1 nF), full_release 87.1 mV, step_peak 67.3 mV
    * - T2
      - An abrupt wake or sleep (0.1 to 5 mA and back in 10 ns, 1 nF) dipped 260 mV and
        371 mV, the second to 0.83 V for several microseconds.
@@ -252,9 +252,9 @@ the README, of commit a452e17 (erramp extracted, the other blocks from their sch
        a row: no linear loop on this supply current holds it, which is the boost mode's
        work (E1, E3, E5).
      - wake bench, mode idle: after the 10 ns sleep the dip
-       below 1.2 V is 121.9 to 145.7 mV (sleep_dip, met); the 10 ns wake dips 196 to
-       269 mV (printed); the highest output is 1.311 to 1.359 V (wake_vout_max, 7 of 8
-       cases over, pending) and 1.256 to 1.305 V with 1 us edges (met)
+       below 1.2 V is 94.0 to 134.3 mV (sleep_dip, met); the 10 ns wake dips 203 to
+       295 mV (printed); the highest output is 1.311 to 1.344 V (wake_vout_max, 6 of 8
+       cases over, pending) and 1.240 to 1.272 V with 1 us edges (met)
    * - T3
      - The output rose above 1.32 V in ordinary operation: 1.344 V after a 1 us step,
        1.393 V after a 10 ns one, 1.50 V after an overload release at ff_hot_low.
@@ -265,10 +265,10 @@ the README, of commit a452e17 (erramp extracted, the other blocks from their sch
        help runs.
      - own ceiling rows ldstep_vout_max, wake_vout_max, wake_vout_max_slow, overload_peak
        and startup_peak at every corner; clamp_margin: ldstep_vout_max at most
-       1.285 V, startup_peak at most 1.233 V and wake_vout_max_slow at most 1.305 V are met;
-       wake_vout_max (1.359 V) and overload_peak (1.396 V at ss_hot) are pending after
+       1.313 V, startup_peak at most 1.214 V and wake_vout_max_slow at most 1.272 V are met;
+       wake_vout_max (1.344 V) and overload_peak (1.393 V at ss_hot) are pending after
        three recorded attempts (failure note "Output ceiling after fast releases");
-       clamp_margin 59.1 to 82.9 deg (failure notes "Overshoot clamp in a relaxation with
+       clamp_margin 59.1 to 83.0 deg (failure notes "Overshoot clamp in a relaxation with
        its release comparator", "Overshoot clamp's shunt ran out of drive at ss_cold",
        "Start-up at light load outlasted its help, and the clamp woke with the bias")
    * - T4
@@ -318,9 +318,15 @@ the README, of commit a452e17 (erramp extracted, the other blocks from their sch
        ss_hot (pending: clamp_push_peak) into the
        shunt's gate.
      - clamp_standing (at most 5 uA, mismatch run, from a transient) and iq: clamp_standing 2.23 to 3.07 uA
-       over 30 samples at tt; iq 80.4 uA at tt and 1.8 V with the clamp on
+       over 30 samples at tt; iq 80.5 uA at tt and 1.8 V with the clamp on
    * - E5
      - One ramp length can't serve a 10 to 100 MHz clock.
      - medium
      - Not built yet (boost mode).
      - pending: review_E5, boostctl
+   * - L1
+     - 1 us steps at 1.8 V with ss and tt devices dipped up to 238 mV: the adaptive sink
+       drove the pass current past the load, into the clamp and the current limit.
+     - high
+     - Replica gate behind a 4 us low-pass.
+     - undershoot_full_supply, 89.6 mV worst

@@ -31,9 +31,11 @@ shape only large steps, and the clamp acts only when the loop would turn the pas
        I_lim is i1up or i1down by the sign
      - gm1, tau1, i1up, i1down at light and full load; go1, c1
    * - Stage 2
-     - i2 = s_clamp · (is2 · F((V1 − vt2)/vs2) + I_up) − I_sink − I_down into PG, with
-       I_sink = isink0 + is4 · F((Vsg − vt4)/vs4)
-     - is2, vt2, vs2, isink0, is4, vt4, vs4; go2, cpg
+     - i2 = s_clamp · (is2 · F((V1 − vt2)/vs2) + I_up) − I_sink − I_down into PG, with the
+       replica current I_rep = is4 · F((Vsg_f − vt4)/vs4), where Vsg_f follows Vsg with the time
+       constant taur, and I_sink its mirror: the cubic through (ira, isa) and (irb, isb) with the
+       gains mga and mgb there, straight beyond them
+     - is2, vt2, vs2, is4, vt4, vs4, taur, ira, irb, isa, isb, mga, mgb; go2, cpg
    * - Error window
      - f = u/(1 + |u|^pwin)^(1/pwin) with u = (V_FB − V_VREFF − vwos)/vwin, the pair's split
        of its tail from −1 to 1. The down path is driven by y = −f − ewin, the up path by
@@ -109,9 +111,14 @@ measure/modelfit.tcl splits every admittance into the model's own terms and a re
 - gm1 and tau1 from V1's current when FB is driven, as −gm1/(1 + jω·tau1);
 - gm3 and gds3 from the pass device alone, and the EKV pass curve through both operating points
   with the slope gm3 at full load;
-- the adaptive sink's mirror gain from its cut-off current and the replica current at both loads,
-  and its slope from the replica's own transconductance, since the replica stays saturated when
-  the pass device nears triode at 1.5 V;
+- the stage-2 replica's time constant taur from the phase of its admittance at 10 kHz in the
+  pass-alone run, and its EKV curve through its currents at both loads with its DC slope at full
+  load, since the replica stays saturated when the pass device nears triode at 1.5 V;
+- the adaptive sink from its cut-off current at both loads, and its small-signal gain against
+  the replica at each load from the imaginary part of PG's admittance, with PG's own capacitance
+  beyond Cm2 taken as the pass device's gate from the pass-alone run. The gain differs from the
+  sink's DC chord at full load (0.71 against 0.95 at ss_hot, 1.5 V, where Ma nears triode), and a
+  lagging sink with the chord's gain would leave PG a large negative capacitance;
 - stage 2's EKV curve through the two balance points of V1 with the slope gm2;
 - Cm2 from VOUT's drive of PG, and cpgout from what PG's drive of VOUT has beyond it. The
   difference, about 2.7 pF at tt, is mostly the pass device's drain charge following its gate,
@@ -147,8 +154,7 @@ both undershoots. Load profiles are recorded only at corners where the two agree
 The model's feedforward ratios kf1 and kf2 come from the erramp in place, and the rows
 model_gmf1_ratio and model_gmf2_ratio hold them within 10% of 1.
 
-In `signoff sim signoff/icereg.toml model` at commit 86a63ea (erramp extracted unless noted,
-other blocks from schematics):
+In the sign-off run of commit 490c307 (erramp extracted, other blocks from schematics):
 
 .. list-table::
    :header-rows: 1
@@ -159,38 +165,28 @@ other blocks from schematics):
      - Undershoot, model / ldstep (mV)
      - kf1, kf2
    * - tt
-     - 48.45 / 48.44
-     - 40.83 / 40.72
-     - 82.9 / 113.0
+     - 48.27 / 48.26
+     - 40.55 / 40.42
+     - 87.6 / 83.2
      - 0.999, 0.985
-   * - tt, erramp schematic
-     - 48.52 / 48.51
-     - 40.70 / 40.70
-     - 79.2 / 76.3
-     - 0.999, 0.982
    * - ss_hot
-     - 47.13 / 47.10
-     - 36.27 / 37.20
-     - 103.9 / 104.7
+     - 46.48 / 46.53
+     - 35.79 / 36.92
+     - 110.0 / 107.2
      - 0.981, 0.989
    * - ss_cold
-     - 56.20 / 56.17
-     - 36.62 / 36.67
-     - 79.4 / 100.0
+     - 55.22 / 55.20
+     - 36.35 / 36.30
+     - 85.4 / 87.8
      - 0.992, 1.017
+   * - ff_cold
+     - 50.44 / 50.43
+     - 44.51 / 44.29
+     - 68.9 / 65.6
+     - 1.000, 0.977
 
-ff_cold has no figures. At 1.8 V, 0.1 mA and 1 nF the transistor regulator does not settle: in
-a run from power-up VOUT still swings between 0.69 and 1.28 V at 100 to 120 us, in bursts near
-10 MHz, so the operating point of the light-load block run never converges and the bench stops
-at its 10 minutes.
-
-Where the overshoot clamp stays off, the undershoot agrees within 4% (tt with the erramp
-schematic, ss_hot). At tt with the extracted erramp and at ss_cold the first dip still agrees
-(it reaches 1.118 V on both at tt, 1.121 V against 1.116 V at ss_cold), but the ringing that
-follows reaches the clamp's threshold and its shunt pulls VOUT down further. With the shunt's
-drain lifted off VOUT in a scratch copy of the netlist, the ldstep deck gives 80.7 mV at tt and
-83.8 mV at ss_cold, within 3 and 5% of the model. The dip that the clamp causes also depends on
-the time step: the same tt step with a 1 ns limit instead of 10 ns gave 136 mV.
+The undershoot agrees within 2.6 to 5.4%. The ringing after the step no longer reaches the
+overshoot clamp's threshold at these corners, which the model does not have (below).
 
 Fitted window and clamp at tt (extracted erramp), as an example:
 
@@ -218,7 +214,7 @@ Limits of the model
 -------------------
 
 - The overshoot clamp (clamp) and the current limit (ilimit) are not modelled. Where the
-  ringing after a step reaches the clamp, the model's undershoot is too small (above), so
+  ringing after a step reaches the clamp, the model's undershoot is too small, so
   profiles with fast load edges are optimistic there.
 - Each window path is one charged node, where the transistors have the pair's mirror nodes
   ahead of it, and the clamp's comparator switches at once in the model.

@@ -4,11 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {output current limit} 0 -300 0 0 0.4 0.4 {}
-T {reference 20 bias units against the 1:1000 replica:
-the limit is 13 mA at ss_cold and 26 mA at ss_hot, twice the
-full load or more, and keeps PG near its working range in a
-short, so the output recovers without running to VIN} 0 -240 0 0 0.2 0.2 {}
+T {output current limit} 0 -420 0 0 0.4 0.4 {}
+T {reference 20 bias units against the 1:1000 replica.
+With the output pulled to 0.6 V through 10 ohm (overload bench) it holds
+the supply current at 11.6 mA at ss_cold, 22.9 mA at tt and 29.7 mA at
+ss_hot, and keeps PG near its working range, so the output recovers
+without running to VIN. It starts to act below that: with the load
+raised at 1 mA/us the output is 10% low at 8.2 mA at ss_cold, 17.5 mA
+at tt and 23 mA at ss_hot (scratch runs)} 0 -360 0 0 0.2 0.2 {}
 T {ILIM rises once the replica passes the reference;
 Mn pulls limb down and Mpu lifts PG. Mpu must win against
 stage 2's down path (up to 60 times its 6 bias unit pair),

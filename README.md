@@ -23,7 +23,8 @@ of the nested Miller loop, so each is taken from the devices of the path it matc
 holds stage1, stage2, Cm1 and Cm2, and is the one block drawn so far. Two 1:N replicas among
 the pass device's fingers make the stages' bias follow the load: ISNS1 (I_pass/200) feeds
 stage 1's tail and ISNS2 (I_pass/333) a limited sink on PG in stage 2, each above a small fixed
-floor. bleed holds the pass floor of 50 uA with the divider and gives the start-up help while
+floor. The ISNS2 replica's gate follows PG through a low-pass of about 4 us, so that the sink
+follows the load but does not drive PG further within a load step. bleed holds the pass floor of 50 uA with the divider and gives the start-up help while
 the soft start runs; ilimit lifts PG once a 1:1000 replica passes 20 bias units.
 
 For large signals stage 2 has an error window: a PMOS pair on FB against VREFF starts a down
@@ -64,89 +65,89 @@ is 25 mV, and a domain team checks its own clock and decoupling against this for
 
 ## Results
 
-Sign-off run of commit a452e17 (`signoff run signoff/icereg.toml`, 29 minutes wall and 130
-CPU-minutes on 8 cores: 19 minutes for the rows, the rest for the planted faults): every
-locked row at the corners tt, ss_hot, ss_cold and ff_cold, at 0 and 1 nF where the lock says
-so, dc_error over 30 mismatch samples at 1.5 and 1.8 V. In that run function stopped at
-ss_cold with a time step too small and the model bench ran out of its time at ff_cold; with
-the function bench at gmin 1e-11 and the model bench running its two block decks at once in
-20 minutes (commit 431f864), `signoff sim signoff/icereg.toml func --corner
-tt,ss_hot,ss_cold,ff_cold` and `signoff sim signoff/icereg.toml model --corner ff_cold,tt`
-give the function figures and the model's ff_cold figures below, marked "431f864" (the model
-bench took 13.6 minutes there, 2.3 at tt). erramp runs from its extracted layout (devices and wire capacitance,
-no wire resistance); bias, ssref, pass, bleed, ilimit, fbdiv, cout and clamp are not drawn and
-run from their schematics. "Netlist" says which: "erramp extracted" marks the rows whose
-figure comes from a bench that simulates the whole regulator, which is every row except
-bias_startup (the bias block alone), the two gmf ratios (stage1 and stage2 from their
-schematics) and clamp_standing (the clamp with bias, ssref, fbdiv and cout). The Target column
-is the architecture's budget, which is what we aim at; the limit is the specification's.
+Sign-off run of commit 490c307 (`signoff run signoff/icereg.toml`, 41 minutes wall and 198
+CPU-minutes on 8 cores with other simulations running beside it, 27 minutes of it for the rows
+and 14 for the planted faults, both caught): every locked row at the corners tt, ss_hot,
+ss_cold and ff_cold, at 0 and 1 nF where the lock says so, dc_error over 30 mismatch samples
+at 1.5 and 1.8 V. erramp runs from its extracted layout
+(devices and wire capacitance, no wire resistance); bias, ssref, pass, bleed, ilimit, fbdiv,
+cout and clamp are not drawn and run from their schematics. "Netlist" says which: "erramp
+extracted" marks the rows whose figure comes from a bench that simulates the whole regulator,
+which is every row except bias_startup (the bias block alone), the two gmf ratios (stage1 and
+stage2 from their schematics) and clamp_standing (the clamp with bias, ssref, fbdiv and cout).
+The Target column is the architecture's budget, which is what we aim at; the limit is the
+specification's.
 
 | Row | Limit | Target | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|---|
-| dc_error | at most 36 mV | at most 28 mV | 9.09 mV | ss_hot, 1.8 V, sample 13 of 30 | erramp extracted | met |
-| phase_margin | at least 45 deg | at least 55 deg | 52.3 deg | ff_cold, 5 mA, 1 nF | erramp extracted | met (under target) |
-| psrr_10k | at least 40 dB | at least 46 dB | 47.1 dB | ss_hot, 5 mA, 0 nF | erramp extracted | met |
+| dc_error | at most 36 mV | at most 28 mV | 8.71 mV | ss_hot, 1.8 V, sample 10 of 30 | erramp extracted | met |
+| phase_margin | at least 45 deg | at least 55 deg | 49.3 deg | ff_cold, 5 mA, 1 nF | erramp extracted | met (under target) |
+| psrr_10k | at least 40 dB | at least 46 dB | 46.5 dB | ss_hot, 5 mA, 0 nF | erramp extracted | met |
 | dropout | at most 250 mV | at most 200 mV | 96.8 mV | ss_cold, 5 mA | erramp extracted | met |
-| undershoot | at most 150 mV | at most 120 mV | 104.7 mV | ss_hot, 1 nF | erramp extracted | met |
-| startup_settle | at most 20 us | at most 15 us | 12.2 us | ss_hot, 0.1 mA, 1 nF | erramp extracted | met |
-| startup_peak | at most 1.32 V | at most 1.26 V | 1.233 V | ff_cold, 0.1 mA, 0 nF | erramp extracted | met |
-| iq | at most 100 uA | at most 90 uA | 80.4 uA | tt, 1.8 V | erramp extracted | met |
-| psrr_100k (stretch) | at least 25 dB | at least 28 dB | 30.2 dB | ss_hot, 5 mA, 0 nF | erramp extracted | met |
-| function_tt | at least 40 dB | | 48.5 dB | tt, nominal domain | erramp extracted | met |
-| function | at most 60 mV | | 9.40 mV | ss_cold, nominal domain | erramp extracted | met (431f864) |
-| stability_noload | at least 45 deg | at least 55 deg | 57.1 deg | ff_cold, no load, 1 nF | erramp extracted | met |
-| bias_startup | at most 5 us | at most 3 us | 0.239 us | ss_cold | schematic | met |
-| model_match | at most 3 dB | | 0.031 dB | ss_hot, 5 mA, 1 nF | model against erramp extracted | met (ff_cold from 431f864) |
+| undershoot | at most 150 mV | at most 120 mV | 107.2 mV | ss_hot, 1 nF | erramp extracted | met |
+| startup_settle | at most 20 us | at most 15 us | 11.3 us | ss_cold, 0.1 mA, 1 nF | erramp extracted | met |
+| startup_peak | at most 1.32 V | at most 1.26 V | 1.214 V | ss_cold, 0.1 mA, 0 nF | erramp extracted | met |
+| iq | at most 100 uA | at most 90 uA | 80.5 uA | tt, 1.8 V | erramp extracted | met |
+| psrr_100k (stretch) | at least 25 dB | at least 28 dB | 28.4 dB | ss_hot, 5 mA, 1 nF | erramp extracted | met |
+| function_tt | at least 40 dB | | 48.3 dB | tt, nominal domain | erramp extracted | met |
+| function | at most 60 mV | | 10.2 mV | ss_hot, nominal domain | erramp extracted | met |
+| stability_noload | at least 45 deg | at least 55 deg | 52.4 deg | ff_cold, no load, 1 nF | erramp extracted | met (under target) |
+| bias_startup | at most 5 us | at most 3 us | 0.238 us | ss_cold | schematic | met |
+| model_match | at most 3 dB | | 0.050 dB | ss_hot, 5 mA, 1 nF | model against erramp extracted | met |
 | gmf1_ratio (own) | 0.9 to 1.1 | | 0.981 | ss_hot, 5 mA bias point | schematic of stage1 | met |
 | gmf2_ratio (own) | 0.9 to 1.1 | | 0.959 | ff_cold, light-load bias point | schematic of stage2 | met |
-| model_gmf1_ratio (own) | 0.9 to 1.1 | | 0.981 | ss_hot | model from erramp extracted | met (ff_cold from 431f864) |
-| model_gmf2_ratio (own) | 0.9 to 1.1 | | 0.977 | ff_cold | model from erramp extracted | met (ff_cold from 431f864) |
-| replica_loop (own) | at most -6 dB | | -11.8 dB | ff_cold, 5 mA, 1 nF | erramp extracted | met |
-| overload_recovery (own) | at most 20 us | | 17.7 us | ff_cold | erramp extracted | met |
-| overload_peak (own) | at most 1.32 V | | 1.396 V | ss_hot | erramp extracted | missed, pending |
-| startup_ramp (own) | at most 100 mV | at most 100 mV | 140.3 mV | ff_cold, 5 mA, 1 nF | erramp extracted | missed, pending |
-| undershoot_release (own) | at most 150 mV | | 95.9 mV | ss_hot, 1 nF | erramp extracted | met |
-| step_peak (own) | at most 150 mV | at most 120 mV | 86.5 mV | ss_hot, 0 nF | erramp extracted | met |
-| overshoot_release (own) | at most 150 mV | at most 120 mV | 24.5 mV | ff_cold, 1 nF | erramp extracted | met |
-| full_undershoot (own) | at most 150 mV | at most 120 mV | 142.6 mV | ss_hot, 0 nF | erramp extracted | met (over target) |
-| full_step_peak (own) | at most 150 mV | at most 120 mV | 89.7 mV | ss_hot, 0 nF | erramp extracted | met |
-| full_overshoot (own) | at most 150 mV | at most 120 mV | 65.4 mV | ss_hot, 0 nF | erramp extracted | met |
-| full_release (own) | at most 150 mV | at most 120 mV | 105.3 mV | ss_hot, 0 nF | erramp extracted | met |
-| ldstep_vout_max (own) | at most 1.32 V | at most 1.30 V | 1.285 V | ss_hot, 0 nF | erramp extracted | met |
-| wake_vout_max (own) | at most 1.32 V | at most 1.30 V | 1.359 V | ss_hot, 1.8 V, 1 nF, 10 ns | erramp extracted | missed, pending |
-| wake_vout_max_slow (own) | at most 1.32 V | at most 1.30 V | 1.305 V | ss_hot, 1.8 V, 1 nF, 1 us | erramp extracted | met (over target) |
-| sleep_dip (own) | at most 150 mV | | 145.7 mV | ff_cold, 1.8 V, 1 nF | erramp extracted | met |
+| model_gmf1_ratio (own) | 0.9 to 1.1 | | 0.981 | ss_hot | model from erramp extracted | met |
+| model_gmf2_ratio (own) | 0.9 to 1.1 | | 0.977 | ff_cold | model from erramp extracted | met |
+| replica_loop (own) | at most -6 dB | | -33.9 dB | ff_cold, 1 mA, 1 nF | erramp extracted | met |
+| overload_recovery (own) | at most 20 us | | 18.8 us | ff_cold | erramp extracted | met |
+| overload_peak (own) | at most 1.32 V | | 1.393 V | ss_hot | erramp extracted | missed, pending |
+| startup_ramp (own) | at most 100 mV | at most 100 mV | 106.2 mV | ff_cold, 0.1 mA, 1 nF | erramp extracted | missed, pending |
+| undershoot_full_supply (own) | at most 150 mV | at most 120 mV | 89.6 mV | ss devices, 27 C, 1.8 V, 1 nF | erramp extracted | met |
+| undershoot_release (own) | at most 150 mV | | 91.1 mV | ss_hot, 1 nF | erramp extracted | met |
+| step_peak (own) | at most 150 mV | at most 120 mV | 67.3 mV | ss_hot, 0 nF | erramp extracted | met |
+| overshoot_release (own) | at most 150 mV | at most 120 mV | 58.3 mV | ss_hot, 0 nF | erramp extracted | met |
+| full_undershoot (own) | at most 150 mV | at most 120 mV | 143.3 mV | ss_hot, 0 nF | erramp extracted | met (over target) |
+| full_step_peak (own) | at most 150 mV | at most 120 mV | 67.4 mV | ss_hot, 0 nF | erramp extracted | met |
+| full_overshoot (own) | at most 150 mV | at most 120 mV | 118.0 mV | ss_hot, 0 nF | erramp extracted | met |
+| full_release (own) | at most 150 mV | at most 120 mV | 87.1 mV | ss_hot, 0 nF | erramp extracted | met |
+| ldstep_vout_max (own) | at most 1.32 V | at most 1.30 V | 1.313 V | ss_hot, 0 nF | erramp extracted | met (over target) |
+| wake_vout_max (own) | at most 1.32 V | at most 1.30 V | 1.344 V | ss_hot, 1.5 V, 1 nF, 10 ns | erramp extracted | missed, pending |
+| wake_vout_max_slow (own) | at most 1.32 V | at most 1.30 V | 1.272 V | ss_hot, 1.5 V, 0 nF, 1 us | erramp extracted | met |
+| sleep_dip (own) | at most 150 mV | | 134.3 mV | tt, 1.8 V, 1 nF | erramp extracted | met |
 | clamp_margin (own) | at least 45 deg | | 59.1 deg | ff_cold, 0.1 mA in the shunt, 1 nF | erramp extracted | met |
 | clamp_standing (own) | at most 5 uA | | 3.07 uA | tt, sample 20 of 30 | schematic | met |
 | ioff_ua (own) | at most 1 uA | at most 1 uA | 0.458 uA | ss_hot | erramp extracted | met |
 | iref_off_na (own) | at most 10 nA | | 0.0023 nA | ss_hot | erramp extracted | met |
 
-Every row of the specification is met. The own ceiling rows wake_vout_max and overload_peak
-and the own row startup_ramp are missed and pending (note "Output ceiling after fast
-releases", note "Start-up at light load outlasted its help, and the clamp woke with the
-bias"); the 10 ns wake's dip, 196 to 269 mV, is printed by the wake bench and held to no row,
-as the specification's design-review paragraph and the architecture leave it to the boost
-mode. The model bench at tt, ss_hot and ss_cold in the same run, and at ff_cold from 431f864:
-rejection at 10 kHz within 0.031 dB of the transistors at 5 mA and within 0.92 dB at 0.1 mA,
-undershoot on the model within 0.8 to 5.2% of the ldstep bench's, the feedforward ratios 0.977
-to 1.017 (doc/model.rst).
-The planted layout fault (gmf2's copy drawn at half width) is meant to fail model_gmf2_ratio;
-in that run it could not run, since model_gmf2_ratio had no value at ff_cold.
+Every row of the specification is met at the four corners, and the undershoot row also at
+1.8 V with slow and typical devices at -40 and 27 C (undershoot_full_supply). The own ceiling
+rows wake_vout_max and overload_peak and the own row startup_ramp are missed and pending (note
+"Output ceiling after fast releases", note "Start-up at light load outlasted its help, and the
+clamp woke with the bias"); the 10 ns wake's dip, 203 to 295 mV, is printed by the wake bench
+and held to no row, as the specification's design-review paragraph and the architecture leave
+it to the boost mode. No 0 to 5 mA step with a 1 us edge, at either supply, takes the supply
+current near the current limit (at most 5.8 mA in scratch runs at 1.8 V over tt, ss and ff
+devices at -40, 27 and 125 C, note "Adaptive sink ran the pass current past the load"); the
+10 ns wake still does at some corners, through the overshoot clamp's slow release (pending:
+clamp_release). The model bench in the same run: rejection at 10 kHz within 0.050 dB of the
+transistors at 5 mA and within 1.13 dB at 0.1 mA, undershoot on the model within 2.6 to 5.4% of
+the ldstep bench's, the feedforward ratios 0.977 to 1.017 (doc/model.rst).
 
 The loop crossing and margin at every point of the loop bench, same run:
 
 | Corner | No load | 0.1 mA | 1 mA | 5 mA |
 |---|---|---|---|---|
-| tt | 52 to 60 kHz, 59.9 deg | 74 to 81 kHz, 62.5 deg | 230 to 249 kHz, 58.2 deg | 617 to 671 kHz, 54.7 deg |
-| ss_hot | 43 to 50 kHz, 60.0 deg | 59 to 64 kHz, 63.3 deg | 168 to 180 kHz, 59.2 deg | 433 to 460 kHz, 52.5 deg |
-| ss_cold | 35 to 38 kHz, 63.1 deg | 62 to 66 kHz, 62.2 deg | 222 to 238 kHz, 58.3 deg | 469 to 491 kHz, 60.4 deg |
-| ff_cold | 72 to 86 kHz, 57.1 deg | 104 to 116 kHz, 60.2 deg | 312 to 344 kHz, 55.4 deg | 822 to 913 kHz, 52.3 deg |
+| tt | 51 to 59 kHz, 55.7 deg | 74 to 81 kHz, 58.7 deg | 229 to 242 kHz, 55.0 deg | 611 to 644 kHz, 52.4 deg |
+| ss_hot | 43 to 50 kHz, 56.2 deg | 58 to 63 kHz, 59.9 deg | 166 to 175 kHz, 56.8 deg | 420 to 437 kHz, 53.0 deg |
+| ss_cold | 35 to 38 kHz, 59.7 deg | 61 to 65 kHz, 59.3 deg | 221 to 231 kHz, 55.9 deg | 459 to 473 kHz, 59.7 deg |
+| ff_cold | 72 to 84 kHz, 52.4 deg | 103 to 114 kHz, 55.8 deg | 311 to 333 kHz, 51.7 deg | 818 to 872 kHz, 49.3 deg |
 
 Each cell gives the range of the crossing over 0 and 1 nF and the lower of the two margins.
-The budget's crossings hold: 35 kHz at the floor and 469 kHz at 5 mA at ss_cold (targets at
-least 20 and 150 kHz). The budget's 55 degrees are missed at 5 mA at tt, ss_hot and ff_cold
-(52.3 to 54.7 deg): stage 2's old edge-driven paths gave the loop some phase lead, and they
-are gone (the specification's 45 degrees hold).
+The budget's crossings hold: 35 kHz at the floor and 459 kHz at 5 mA at ss_cold (targets at
+least 20 and 150 kHz). The budget's 55 degrees are missed at 5 mA at tt, ss_hot and ff_cold,
+and at 1 mA and with no load at ff_cold (49.3 to 53.0 deg): stage 2's old edge-driven paths
+gave the loop some phase lead, and since the adaptive sink follows the pass current through a
+low-pass its feedback no longer reaches the crossing (the specification's 45 degrees hold).
 
 erramp's own configuration (`signoff run signoff/erramp.toml`, kind analog, on the drawn
 layout) passes: DRC clean, LVS against the schematic, wire capacitance extracted, the row gm1
@@ -160,8 +161,8 @@ psrr_10k_db 48.418 dB before this revision's change to it and about 9.5 minutes 
 after it (`signoff sim signoff/icereg.toml functt --corner tt`, runs of the change, not kept):
 the pulses' shape is worked out from the time, so its 42 000 corners are no longer
 breakpoints, and a few breakpoints at each clock edge replace the charge tolerance of 1e-15
-that held every step in the logic near 5 ps. In the sign-off run of commit a452e17 it gives
-48.47 dB within its 15-minute limit. The no-ripple run of the same bench (`--at ripple=0`) holds
+that held every step in the logic near 5 ps. In the sign-off run of commit 490c307 it gives
+48.30 dB. The no-ripple run of the same bench (`--at ripple=0`) holds
 0.031 uV in the output's 10 kHz bin, so the window holds no switch-on.
 
 The crossings (slow and cold, fast and hot at low supply, and each device corner against the
