@@ -136,16 +136,22 @@ Performance
      - extracted
    * - startup_settle
      - at most 20 us
-     - 6.88 us
-     - 11.3 us
-     - ss_cold, 0.1 mA, 1 nF
-     - extracted
+     - 12.9 us
+     - 16.6 us
+     - ss_cold, 0.1 mA, 0 nF
+     - extracted (68a0786)
    * - startup_peak
      - at most 1.32 V
-     - 1.201 V
-     - 1.214 V
-     - ss_cold, 0.1 mA, 0 nF
-     - extracted
+     - 1.239 V
+     - 1.245 V
+     - ss_hot, 5 mA, 1 nF
+     - extracted (68a0786)
+   * - startup_settle_tt_hot (own)
+     - at most 20 us
+     - 10.8 us
+     - 10.8 us
+     - tt devices, 125 C, 1.8 V, 0.1 mA, 1 nF
+     - extracted (68a0786)
    * - iq
      - at most 100 uA
      - 80.5 uA
@@ -220,10 +226,10 @@ Performance
      - extracted, missed
    * - startup_ramp (own)
      - at most 100 mV
-     - 98.1 mV
-     - 106.2 mV
-     - ff_cold, 0.1 mA, 1 nF
-     - extracted, missed
+     - 83.6 mV
+     - 83.6 mV
+     - tt, 0.1 mA, 1 nF
+     - extracted (68a0786)
    * - undershoot_release (own)
      - at most 150 mV
      - 68.9 mV
@@ -319,8 +325,10 @@ Figures come from the sign-off run of commit 490c307 (`signoff run signoff/icere
 every row at the corners tt (1.65 V, 27 C), ss_hot (1.5 V, 125 C, slow passives), ss_cold
 (1.5 V, -40 C, slow passives) and ff_cold (1.8 V, -40 C, fast passives), at 0 and 1 nF where the
 row names the domain, dc_error over 30 mismatch samples at 1.5 and 1.8 V, and the undershoot
-row also at 1.8 V with ss and tt devices at -40 and 27 C (undershoot_full_supply). Typical is
-the worst value at tt over the row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
+row also at 1.8 V with ss and tt devices at -40 and 27 C (undershoot_full_supply). The start-up
+rows marked 68a0786 are from `signoff sim signoff/icereg.toml startup --corner
+tt,ss_hot,ss_cold,ff_cold` on that commit, which changed the start-up help. Typical is the worst
+value at tt over the row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
 capacitance while the other blocks ran from schematics, which is the case for every bench of the
 whole regulator. "Schematic" means that the row's bench ran on schematic blocks alone. "Model"
 figures come from the Verilog-A model (doc/model.rst), built at each corner from that corner's
@@ -425,11 +433,13 @@ These are open, and each stands in signoff/pending or in a note under doc/failur
   the current limit for a few microseconds.
 - The overshoot clamp's push into the shunt's gate peaks at only 64 to 69 uA at ss_cold and
   ss_hot (at least 100 uA planned), where the bias unit is smallest.
-- While the soft start ramps, VOUT runs up to 106.2 mV ahead of twice VREFF at ff_cold, 0.1 mA
-  and 1 nF (own row startup_ramp, at most 100 mV). Settling and peak stay within the specification.
-- The start-up help, and with it the hold on the overshoot clamp, falls below 0.7 V about 29 us after RDY
-  at ss_hot, 38 us at tt and 90 us at ss_cold: until then the clamp does not act and the
-  regulator draws up to 1 mA more.
+- The start-up help (a bleed of up to 1 mA on VOUT and about 5 uA more in stage 1's tail), and
+  with it the hold on the overshoot clamp, falls below 0.7 V about 29 us after RDY at ss_hot,
+  38 us at tt and 90 us at ss_cold: until then the clamp does not act and the regulator draws
+  up to 1 mA more. The output stays within 1% of its final value through the help's end, but
+  may still move by a few millivolts while it ends (at most 6.6 mV from 20 us after EN in
+  scratch runs over the supply, temperature and process ranges, note "Start-up help's share
+  of stage 2's sink held the output low as it ended").
 - The loop's margin is 49.3 to 53.0 degrees at 5 mA at tt, ss_hot and ff_cold, and 51.7 at
   1 mA and 52.4 with no load at ff_cold, below the architecture's 55 degrees (the
   specification's 45 hold).

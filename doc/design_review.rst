@@ -330,3 +330,9 @@ the README, of commit 490c307 (erramp extracted, the other blocks from their sch
      - high
      - Replica gate behind a 4 us low-pass.
      - undershoot_full_supply, 89.6 mV worst
+   * - L2
+     - At tt, 125 C, 1.8 V and 0.1 mA start-up settled in 25 us: the help's share of stage 2's
+       sink made V1 slew back as the help ended.
+     - medium
+     - The help no longer feeds stage 2's sink.
+     - startup_settle_tt_hot, 10.8 us

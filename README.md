@@ -24,8 +24,9 @@ holds stage1, stage2, Cm1 and Cm2, and is the one block drawn so far. Two 1:N re
 the pass device's fingers make the stages' bias follow the load: ISNS1 (I_pass/200) feeds
 stage 1's tail and ISNS2 (I_pass/333) a limited sink on PG in stage 2, each above a small fixed
 floor. The ISNS2 replica's gate follows PG through a low-pass of about 4 us, so that the sink
-follows the load but does not drive PG further within a load step. bleed holds the pass floor of 50 uA with the divider and gives the start-up help while
-the soft start runs; ilimit lifts PG once a 1:1000 replica passes 20 bias units.
+follows the load but does not drive PG further within a load step. bleed holds the pass floor
+of 50 uA with the divider and gives the start-up help while the soft start runs; ilimit lifts
+PG once a 1:1000 replica passes 20 bias units.
 
 For large signals stage 2 has an error window: a PMOS pair on FB against VREFF starts a down
 path on PG once FB is about 19 mV below VREFF (38 mV at VOUT, tt) and an up path once it is as
@@ -76,7 +77,8 @@ extracted" marks the rows whose figure comes from a bench that simulates the who
 which is every row except bias_startup (the bias block alone), the two gmf ratios (stage1 and
 stage2 from their schematics) and clamp_standing (the clamp with bias, ssref, fbdiv and cout).
 The Target column is the architecture's budget, which is what we aim at; the limit is the
-specification's.
+specification's. The start-up rows marked 68a0786 are from `signoff sim signoff/icereg.toml
+startup --corner tt,ss_hot,ss_cold,ff_cold` on that commit, which changed the start-up help.
 
 | Row | Limit | Target | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -85,8 +87,8 @@ specification's.
 | psrr_10k | at least 40 dB | at least 46 dB | 46.5 dB | ss_hot, 5 mA, 0 nF | erramp extracted | met |
 | dropout | at most 250 mV | at most 200 mV | 96.8 mV | ss_cold, 5 mA | erramp extracted | met |
 | undershoot | at most 150 mV | at most 120 mV | 107.2 mV | ss_hot, 1 nF | erramp extracted | met |
-| startup_settle | at most 20 us | at most 15 us | 11.3 us | ss_cold, 0.1 mA, 1 nF | erramp extracted | met |
-| startup_peak | at most 1.32 V | at most 1.26 V | 1.214 V | ss_cold, 0.1 mA, 0 nF | erramp extracted | met |
+| startup_settle | at most 20 us | at most 15 us | 16.6 us | ss_cold, 0.1 mA, 0 nF | erramp extracted | met (over target, 68a0786) |
+| startup_peak | at most 1.32 V | at most 1.26 V | 1.245 V | ss_hot, 5 mA, 1 nF | erramp extracted | met (68a0786) |
 | iq | at most 100 uA | at most 90 uA | 80.5 uA | tt, 1.8 V | erramp extracted | met |
 | psrr_100k (stretch) | at least 25 dB | at least 28 dB | 28.4 dB | ss_hot, 5 mA, 1 nF | erramp extracted | met |
 | function_tt | at least 40 dB | | 48.3 dB | tt, nominal domain | erramp extracted | met |
@@ -101,7 +103,8 @@ specification's.
 | replica_loop (own) | at most -6 dB | | -33.9 dB | ff_cold, 1 mA, 1 nF | erramp extracted | met |
 | overload_recovery (own) | at most 20 us | | 18.8 us | ff_cold | erramp extracted | met |
 | overload_peak (own) | at most 1.32 V | | 1.393 V | ss_hot | erramp extracted | missed, pending |
-| startup_ramp (own) | at most 100 mV | at most 100 mV | 106.2 mV | ff_cold, 0.1 mA, 1 nF | erramp extracted | missed, pending |
+| startup_ramp (own) | at most 100 mV | at most 100 mV | 83.6 mV | tt, 0.1 mA, 1 nF | erramp extracted | met (68a0786) |
+| startup_settle_tt_hot (own) | at most 20 us | at most 15 us | 10.8 us | tt devices, 125 C, 1.8 V, 0.1 mA, 1 nF | erramp extracted | met (68a0786) |
 | undershoot_full_supply (own) | at most 150 mV | at most 120 mV | 89.6 mV | ss devices, 27 C, 1.8 V, 1 nF | erramp extracted | met |
 | undershoot_release (own) | at most 150 mV | | 91.1 mV | ss_hot, 1 nF | erramp extracted | met |
 | step_peak (own) | at most 150 mV | at most 120 mV | 67.3 mV | ss_hot, 0 nF | erramp extracted | met |
@@ -121,9 +124,8 @@ specification's.
 
 Every row of the specification is met at the four corners, and the undershoot row also at
 1.8 V with slow and typical devices at -40 and 27 C (undershoot_full_supply). The own ceiling
-rows wake_vout_max and overload_peak and the own row startup_ramp are missed and pending (note
-"Output ceiling after fast releases", note "Start-up at light load outlasted its help, and the
-clamp woke with the bias"); the 10 ns wake's dip, 203 to 295 mV, is printed by the wake bench
+rows wake_vout_max and overload_peak are missed and pending (note "Output ceiling after fast
+releases"); the 10 ns wake's dip, 203 to 295 mV, is printed by the wake bench
 and held to no row, as the specification's design-review paragraph and the architecture leave
 it to the boost mode. No 0 to 5 mA step with a 1 us edge, at either supply, takes the supply
 current near the current limit (at most 5.8 mA in scratch runs at 1.8 V over tt, ss and ff
