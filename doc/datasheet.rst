@@ -12,9 +12,11 @@ sg13_hv PMOS pass device (2000/0.45 um) is the third stage. Cm1 (V1 to VOUT) and
 set the Butterworth response, and the feedforward transconductors gmf1 and gmf2, copies of gm1 and
 gm2, cancel the right-half-plane zeros. Two replicas among the pass device's fingers make the
 stages' bias follow the load. At tt the loop's crossing moves from about 50 kHz with no load to
-550 kHz at 5 mA, and the margin stays at 55 degrees or more at every corner. A soft start ramps the reference after
-the bias is up, and a bleed on VOUT helps the loop follow it. The error amplifier with Cm1 and Cm2
-is drawn (about 250 by 250 um, doc/erramp_layout.png). The other blocks are schematics.
+630 kHz at 5 mA, and the margin is at least 49.3 degrees from no load to 5 mA with 0 and 1 nF
+at the four corners of the table below (the least at ff_cold, 5 mA, 1 nF). A soft start ramps
+the reference after the bias is up, and a bleed on VOUT helps the loop follow it. The error
+amplifier with Cm1 and Cm2 is drawn (222 by 298.5 um in its own sign-off run,
+doc/erramp_layout.png). The other blocks are schematics.
 
 Pins
 ----
