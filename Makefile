@@ -7,7 +7,8 @@ export PDK := ihp-sg13g2
 LEAVES := bias ssref stage1 stage2 erramp pass bleed ilimit fbdiv cout clamp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := dcerr loop psrr dropout ldstep startup iq biasup ffratio replica overload func functt
+# every [[bench]] of the configuration, in its order
+BENCHES := $(shell awk '/^\[\[bench\]\]/{b=1;next} b&&/^name *=/{gsub(/.*= *"|"/,"");print;b=0}' signoff/icereg.toml)
 
 .PHONY: all deps netlists layout kitrules tcltest bench test signoff crossings plots records clean
 
@@ -46,7 +47,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # main job: every bench at typical, figures printed
-bench: deps netlists
+bench: deps netlists layout
 	signoff sim signoff/icereg.toml $(BENCHES) --corner tt
 
 # whole sign-off on every configuration, then the open list
