@@ -50,8 +50,11 @@ and 125 C, 0 and 1 nF) the supply current stays within 5.8 mA and the clamp's ga
 and the issue's cases dip 69 to 90 mV. Costs: the loop loses about 3 degrees at 5 mA and 5 at
 no load, since the sink's positive feedback no longer reaches the crossing; after the load falls
 from 5 mA to none the lagging sink holds the pass current on a little longer, and the output
-rises up to 118 mV above its level at ss_hot with no domain (was 65 mV). The figures of the
-sign-off run are in the README.
+rises up to 118 mV above its level at ss_hot with no domain (was 65 mV); after an overload is
+released the output sags about 45 mV for some 10 us before it settles, so overload_recovery
+rose from 17.7 to 18.8 us at ff_cold and from 20.55 to 27.72 us at the crossing ff_wcs with
+1 nF (a 2.2 us time constant gives 28.7 us there). The figures of the sign-off run are in the
+README, those of the crossings in their record.
 
 The 10 ns wake of the domain still takes the supply current past the limit at some corners,
 because its recovery overshoot trips the clamp, which then holds for microseconds. That is the
