@@ -283,7 +283,7 @@ the README, of commit 490c307 (erramp extracted, the other blocks from their sch
      - Not built yet (a linear soft start). With the longer start-up help of this revision
        (failure note "Start-up at light load outlasted its help, and the clamp woke with the
        bias") startup_settle and startup_peak hold at the crossings (record "Crossings").
-     - pending: review_T5, icereg:spec:startup_ramp, crossing_startup_ramp
+     - pending: review_T5, crossing_startup_ramp
    * - T6
      - Rejection turned into gain from 1 to 4 MHz at tt, 5 mA, 1 nF.
      - medium
