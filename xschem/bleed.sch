@@ -9,16 +9,17 @@ T {10 bias units on VOUT: with the divider's 40 uA the pass
 device never carries less than 50 uA} 0 -360 0 0 0.2 0.2 {}
 T {HELP is held at VIN until RDY, then Mt (1/36 um) ramps it down: at tt
 it is below 0.7 V about 31 us after RDY. While it is high, Mb bleeds
-up to 1 mA from VOUT and Mh1 adds about 5 uA to the stage-1 tail, so
-the loop is fast while the soft-start ramp and its slow end run, and
-the overshoot clamp is held off; in steady state HELP sits at VSS
-and the help costs nothing. At 1/12 um (below 0.7 V after 10 us) the
-light-load loop met the ramp's end alone and settled in 22 to 23 us at
-ss_hot, 0.1 mA, 1 nF.
-The help adds nothing to stage 2's sink: a share there has to be
-carried by Mo, so V1 sits higher while the help runs and must slew back
-as it ends, which held the output about 12 mV low until 25 us after EN
-at tt, 125 C, 1.8 V and 0.1 mA} 400 -360 0 0 0.2 0.2 {}
+up to 1 mA from VOUT and Mh1, Mh2 add about 5 and 9 uA to the stage-1
+tail and the adaptive sink, so both stages are fast while the soft-start
+ramp and its slow end run, and the overshoot clamp is held off; in
+steady state HELP sits at VSS and the help costs nothing. At 1/12 um
+(below 0.7 V after 10 us) the light-load loop met the ramp's end alone
+and settled in 22 to 23 us at ss_hot, 0.1 mA, 1 nF.
+Mh2 is 2 um: its share of the sink is carried by Mo, so V1 sits higher
+while the help runs and slews back as it ends, and at 4 um that held
+the output about 12 mV low until 25 us after EN at tt, 125 C, 1.8 V and
+0.1 mA. At 1 um or none, the transient from power-up that gives the
+dropout bench its operating point at ff_cold did not end} 400 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -140 0 0 {name=p3 lab=VBN}
@@ -26,6 +27,7 @@ C {ipin.sym} -200 -110 0 0 {name=p4 lab=ENI}
 C {ipin.sym} -200 -80 0 0 {name=p5 lab=RDY}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=VOUT}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=ISNS1}
+C {iopin.sym} -200 10 0 0 {name=p8 lab=ISNS2}
 C {opin.sym} -200 40 0 0 {name=p9 lab=HELP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=Mf l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=VOUT}
@@ -75,6 +77,11 @@ C {lab_pin.sym} 1120 -280 0 1 {name=l35 lab=VIN}
 C {lab_pin.sym} 1080 -250 0 0 {name=l36 lab=hd}
 C {lab_pin.sym} 1120 -220 0 1 {name=l37 lab=ISNS1}
 C {lab_pin.sym} 1120 -250 0 1 {name=l38 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -250 0 0 {name=Mh2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -280 0 1 {name=l39 lab=VIN}
+C {lab_pin.sym} 1280 -250 0 0 {name=l40 lab=hd}
+C {lab_pin.sym} 1320 -220 0 1 {name=l41 lab=ISNS2}
+C {lab_pin.sym} 1320 -250 0 1 {name=l42 lab=VIN}
 T {wire loads} 0 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 320 0 1 {name=l43 lab=hd}

@@ -14,22 +14,29 @@ holds this case.
 
 Cause
 -----
-The help added about 18 uA to stage 2's adaptive sink through Mh2. That share had to be carried
-by Mo, so V1 sat higher while the help ran and had to come back down, 0.18 V over about 15 us, as
-it faded. Stage 1 at light load slews V1 into Cm1 only with an error at FB, so the output ran
-about 12 mV low for as long as the help was ending, which hot and at light load is 20 to 30 us
-after EN. It is not a shift of the balance point: in scratch runs with the whole help, or each
-of its parts, held on for good, the settled output moved by less than 2.5 mV.
+The help added about 18 uA to stage 2's adaptive sink through Mh2 (4 um). That share had to be
+carried by Mo, so V1 sat higher while the help ran and had to come back down, 0.18 V over about
+15 us, as it faded. Stage 1 at light load slews V1 into Cm1 only with an error at FB, so the
+output ran about 12 mV low for as long as the help was ending, which hot and at light load is 20
+to 30 us after EN. It is not a shift of the balance point: in scratch runs with the whole help,
+or each of its parts, held on for good, the settled output moved by less than 2.5 mV.
+
+Attempts
+--------
+1. Mh2 removed (commit 68a0786). Over 72 scratch cases (tt, ss and ff devices at -40, 27 and
+   125 C, 1.5 and 1.8 V, 0.1 and 5 mA, 0 and 1 nF) the output settled within 16.7 us and stayed
+   within 6.6 mV of its final value from 20 us. But in the CI run of commit 14ee184 three benches
+   whose operating point comes from a transient from power-up did not run at ff_cold: dcerr
+   (one mismatch sample at 1.5 V) and func stopped with a time step too small, and dropout did
+   not end within its time.
+2. Mh2 at 1 um: the dropout bench at ff_cold still did not end (scratch run, 400 s).
+3. Mh2 at 2 um, the fix below.
 
 Fix
 ---
-Mh2 is gone; the help keeps its bleed on VOUT and its share of stage 1's tail. In the same
-scratch case the output stays within 3.4 mV of its final value from 20 us and settles in
-11.8 us (with Mh1 removed as well, 17.1 us; with Mh1 alone removed, 27.0 us). Over 72 scratch
-cases (tt, ss and ff devices at -40, 27 and 125 C, 1.5 and 1.8 V, 0.1 and 5 mA, 0 and 1 nF) the
-output settles within 16.7 us and stays within 6.6 mV of its final value from 20 us. The other
-start-up figures moved too: settling at ss_cold and light load takes longer (16.57 us, was
-11.27 us), the start-up peak rose from 1.214 to 1.245 V, and startup_ramp fell from 106.2 to
-83.6 mV at the four corners (`signoff sim
-signoff/icereg.toml startup --corner tt,ss_hot,ss_cold,ff_cold` on commit 68a0786) and from
-151.7 to 119.6 mV at the crossings.
+Mh2 is 2 um, half the help's share of the sink. Over the same 72 scratch cases the output settles
+within 11.3 us and stays within 8.6 mV of its final value from 20 us (tt, 125 C, 1.8 V, 0.1 mA).
+`signoff sim signoff/icereg.toml startup --corner tt,ss_hot,ss_cold,ff_cold` gives settling at
+most 11.27 us, a peak of at most 1.214 V and startup_ramp at most 91.0 mV (was 106.2 mV), and
+startup_settle_tt_hot 6.65 us; dcerr and dropout at ff_cold and func at the four corners run
+through. At the crossings startup_ramp is at most 123.2 mV at ss_bcs (was 151.7 mV).
