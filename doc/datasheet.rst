@@ -435,11 +435,11 @@ These are open, and each stands in signoff/pending or in a note under doc/failur
   the current limit for a few microseconds.
 - The overshoot clamp's push into the shunt's gate peaks at only 64 to 69 uA at ss_cold and
   ss_hot (at least 100 uA planned), where the bias unit is smallest.
-- The start-up help (a bleed of up to 1 mA on VOUT and about 5 and 9 uA more in stage 1's tail
+- The start-up help (a bleed of up to 1 mA on VOUT and about 12 and 9 uA more in stage 1's tail
   and stage 2's sink), and with it the hold on the overshoot clamp, falls below 0.7 V about 29 us after RDY at ss_hot,
   38 us at tt and 90 us at ss_cold: until then the clamp does not act and the regulator draws
   up to 1 mA more. The output stays within 1% of its final value through the help's end, but
-  may still move by a few millivolts while it ends (at most 8.6 mV from 20 us after EN in
+  may still move by a few millivolts while it ends (at most 9.6 mV from 20 us after EN in
   scratch runs over the supply, temperature and process ranges, note "Start-up help's share
   of stage 2's sink held the output low as it ended").
 - The loop's margin is 49.3 to 53.0 degrees at 5 mA at tt, ss_hot and ff_cold, and 51.7 at

@@ -334,5 +334,5 @@ the README, of commit 490c307 (erramp extracted, the other blocks from their sch
      - At tt, 125 C, 1.8 V and 0.1 mA start-up settled in 25 us: the help's share of stage 2's
        sink made V1 slew back as the help ended.
      - medium
-     - The help's share of stage 2's sink is halved.
-     - startup_settle_tt_hot, 6.65 us
+     - The help's share of stage 2's sink is halved; Mk holds the help's mirror gate off after it.
+     - startup_settle_tt_hot, 6.77 us

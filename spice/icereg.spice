@@ -8,7 +8,7 @@ xssref VIN VSS ENI RDY VREF VREFF ssref
 xamp VIN VSS VBP VBN ENB RDY VREFF FB PG VOUT ISNS1 ISNS2 ENI PGMAX erramp
 xpass VIN VSS PG VOUT ISNS1 ISNSP ILIM PGMAX pass
 xlimit VIN VSS VBP VBN PG ILIM ilimit
-xbleed VIN VSS VBN ENI RDY VOUT ISNS1 ISNS2 HELP bleed
+xbleed VIN VSS VBN VBP ENI RDY VOUT ISNS1 ISNS2 HELP bleed
 xdiv VOUT FBDIV TAPDIV VSS fbdiv
 xclamp VIN VSS VBP VBN ENI ENB VREFF TAP SHUNT HELP clamp
 xcout VOUT VSS cout

@@ -9,7 +9,7 @@ T {10 bias units on VOUT: with the divider's 40 uA the pass
 device never carries less than 50 uA} 0 -360 0 0 0.2 0.2 {}
 T {HELP is held at VIN until RDY, then Mt (1/36 um) ramps it down: at tt
 it is below 0.7 V about 31 us after RDY. While it is high, Mb bleeds
-up to 1 mA from VOUT and Mh1, Mh2 add about 5 and 9 uA to the stage-1
+up to 1 mA from VOUT and Mh1, Mh2 add about 12 and 9 uA to the stage-1
 tail and the adaptive sink, so both stages are fast while the soft-start
 ramp and its slow end run, and the overshoot clamp is held off; in
 steady state HELP sits at VSS and the help costs nothing. At 1/12 um
@@ -18,11 +18,13 @@ and settled in 22 to 23 us at ss_hot, 0.1 mA, 1 nF.
 Mh2 is 2 um: its share of the sink is carried by Mo, so V1 sits higher
 while the help runs and slews back as it ends, and at 4 um that held
 the output about 12 mV low until 25 us after EN at tt, 125 C, 1.8 V and
-0.1 mA. At 1 um or none, the transient from power-up that gives the
-dropout bench its operating point at ff_cold did not end} 400 -360 0 0 0.2 0.2 {}
+0.1 mA. Mk (1/16 um, about 60 nA at tt) holds hd at VIN once the help has
+ended: without it hd is set by picoamperes of leakage alone, and the
+operating points of the DC benches took ten times as long or failed} 400 -360 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -140 0 0 {name=p3 lab=VBN}
+C {ipin.sym} -200 70 0 0 {name=p10 lab=VBP}
 C {ipin.sym} -200 -110 0 0 {name=p4 lab=ENI}
 C {ipin.sym} -200 -80 0 0 {name=p5 lab=RDY}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=VOUT}
@@ -82,6 +84,11 @@ C {lab_pin.sym} 1320 -280 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 1280 -250 0 0 {name=l40 lab=hd}
 C {lab_pin.sym} 1320 -220 0 1 {name=l41 lab=ISNS2}
 C {lab_pin.sym} 1320 -250 0 1 {name=l42 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -250 0 0 {name=Mk l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -280 0 1 {name=l45 lab=VIN}
+C {lab_pin.sym} 1480 -250 0 0 {name=l46 lab=VBP}
+C {lab_pin.sym} 1520 -220 0 1 {name=l47 lab=hd}
+C {lab_pin.sym} 1520 -250 0 1 {name=l48 lab=VIN}
 T {wire loads} 0 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=Cw1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 320 0 1 {name=l43 lab=hd}

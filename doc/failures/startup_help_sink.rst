@@ -30,13 +30,27 @@ Attempts
    (one mismatch sample at 1.5 V) and func stopped with a time step too small, and dropout did
    not end within its time.
 2. Mh2 at 1 um: the dropout bench at ff_cold still did not end (scratch run, 400 s).
-3. Mh2 at 2 um, the fix below.
+3. Mh2 at 2 um (commit bd58043): the 72 cases settled within 11.3 us and stayed within 8.6 mV
+   from 20 us, but in the CI run of that commit the clamp loop bench at ss_cold with 1 nF found
+   no operating point (time step too small).
+4. Mh2 at 3 um (scratch): startup_ramp rose to 97.6 mV at ff_cold, and with other runs beside
+   them the dropout bench at ff_cold and one dcerr sample at ff_cold and 1.5 V ran out of time.
+
+These bench failures had one cause, which the width of Mh2 only moved about: once the help has
+ended, hd (the gate of Mhd, Mh1 and Mh2) was held by picoamperes of leakage alone, so each
+operating point search met a nearly singular node. In scratch copies of the 3 um decks a test
+resistor from hd to VIN cut the dcerr sample from 98 s to 12 s with the same figure (6.58 mV)
+at 1 Gohm, and the dropout deck at ff_cold from 108 s to 14 s (54.68 mV) at 100 Mohm.
 
 Fix
 ---
-Mh2 is 2 um, half the help's share of the sink. Over the same 72 scratch cases the output settles
-within 11.3 us and stays within 8.6 mV of its final value from 20 us (tt, 125 C, 1.8 V, 0.1 mA).
-`signoff sim signoff/icereg.toml startup --corner tt,ss_hot,ss_cold,ff_cold` gives settling at
-most 11.27 us, a peak of at most 1.214 V and startup_ramp at most 91.0 mV (was 106.2 mV), and
-startup_settle_tt_hot 6.65 us; dcerr and dropout at ff_cold and func at the four corners run
-through. At the crossings startup_ramp is at most 123.2 mV at ss_bcs (was 151.7 mV).
+Mh2 is 2 um, half the help's share of the sink, and Mk (1/16 um from VBP, about 60 nA at tt)
+holds hd at VIN once the help has ended; bleed takes VBP as a new port. On the schematic with
+Mk (erramp extracted), `signoff sim signoff/icereg.toml startup` gives settling at most
+11.27 us, a peak of at most 1.214 V, startup_ramp at most 91.1 mV and startup_settle_tt_hot
+6.77 us; clamploop at ss_cold runs all four cases (clamp_margin 67.8 deg), dropout runs at the
+four corners (96.8 mV worst, ss_cold) and dcerr at ff_cold runs all 60 samples (7.37 mV worst).
+Over the 72 cases (`signoff sim signoff/icereg.toml startup --corner C --at vdd=1.5,1.8 --at
+temp=-40,27,125` for C in tt, ss_cold and ff_cold, scratch output) the output settles within
+11.27 us and from 20 us stays within 9.6 mV of its value at 40 us (tt, 125 C, 1.8 V, 0.1 mA,
+1 nF); startup_ramp is at most 91.1 mV except with ff devices at 1.5 V and 27 C (104.1 mV).
