@@ -1,6 +1,6 @@
 icereg main function with switching logic on the output
 .param vdd=1.65 iload=5m cdom=1n icells=2u ipulse=2.5m
-.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 trtol=1 rshunt=1e12 gmin=1e-11
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-13 trtol=1 rshunt=1e12 gmin=1e-11 klu
 * gmin=1e-11: with the default 1e-12 the runs with 1 nF stopped in the start-up with a time
 * step too small at VIN, 3.9 us in at ss_cold, and 1.7 us in at ff_cold when the steps were held
 * within 2 ns instead; 18 pA more on each junction at 1.8 V does not move a 60 mV window.
@@ -9,7 +9,9 @@ icereg main function with switching logic on the output
 * through; the 1e12 ohm shunt on every node was added when ss_hot stopped at the first
 * domain pulse. chgtol=1e-15 kept the clock edges through at 8 minutes a run; chgtol=1e-13
 * with the breakpoints of Vpace, as in functt, does so in about 3.5 minutes. The note
-* "Function benches stopped in the transient" lists what else was tried.
+* "Function benches stopped in the transient" lists what else was tried. klu: with Mk in the
+* bleed, the tt run stopped with a time step too small at VIN 1.96 us in, in start-up, and
+* with the KLU solver it ran through with the same figure.
 
 .include spice/icereg.spice
 .include benches/domain.spice

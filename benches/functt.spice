@@ -1,12 +1,13 @@
 icereg rejection of a 10 kHz supply ripple while logic on the output switches
 .param vdd=1.65 iload=5m cdom=1n icells=2u ipulse=2.5m ripple=50m
-.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 chgtol=1e-12
+.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12 abstol=1e-10 chgtol=1e-12 klu
 * A long step across the switching of the kit cells at a clock edge makes the Newton
 * iterations run away, PSP returns a NaN and every retry fails, so the run stops with a
 * time step too small. chgtol=1e-15 avoided this by keeping every step in the logic near
 * 5 ps, at 30 minutes a run. chgtol=1e-12 lets the step grow again, and the breakpoints of
 * Vpace keep it short where the switching starts; psrr_10k_db moved by 0.05 dB. The 1e12
-* ohm shunt on every node is kept from func.
+* ohm shunt on every node is kept from func. klu: as in func (note "Function benches stopped in
+* the transient"); 48.30 dB at tt, as before.
 
 .include spice/icereg.spice
 .include benches/domain.spice

@@ -91,3 +91,15 @@ source. It ran in 8 minutes a corner and now takes 3 to 3.5, with vout_dev_mv 0.
 mV higher; chgtol=1e-12 took 2.5 minutes but moved it by up to 0.9 mV (ff_cold). Like
 the settings above, these are what make the present netlists run: a change to a block or
 to the domain can bring the stop back.
+
+Start-up with Mk, KLU solver
+----------------------------
+When the bleed took Mk (a 1/16 um PMOS holding the help's mirror gate at VIN), the func
+run at tt stopped with a time step too small at VIN, 1.96 us in, in start-up (CI run of
+commit d9b54c7). Without Mk the same deck ran through in 10 minutes alone (2.0 GHz) with
+vout_dev_mv 9.377 mV, and so did Mk at 1/8 um or a 100 Mohm resistor in its place, past
+the point where it had stopped (scratch runs cut short): the stop depends on the step
+sequence, not on what Mk does. func now sets ngspice's KLU solver, with which the tt run
+with Mk ran through in 9 minutes with the same 9.377 mV, and
+`signoff sim signoff/icereg.toml func` ran every corner through (9.2 to 10.8 mV). functt
+takes it too.
