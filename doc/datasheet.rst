@@ -90,10 +90,10 @@ Performance
      - Source
    * - dc_error
      - at most 36 mV
-     - 7.65 mV
-     - 8.71 mV
+     - 7.64 mV
+     - 8.16 mV
      - ss_hot, 1.8 V, sample 10 of 30
-     - extracted
+     - extracted (d9b54c7)
    * - phase_margin
      - at least 45 deg
      - 52.4 deg
@@ -138,26 +138,26 @@ Performance
      - extracted
    * - startup_settle
      - at most 20 us
-     - 12.9 us
-     - 16.6 us
-     - ss_cold, 0.1 mA, 0 nF
-     - extracted (68a0786)
+     - 6.86 us
+     - 11.3 us
+     - ss_cold, 0.1 mA, 1 nF
+     - extracted
    * - startup_peak
      - at most 1.32 V
-     - 1.239 V
-     - 1.245 V
-     - ss_hot, 5 mA, 1 nF
-     - extracted (68a0786)
+     - 1.201 V
+     - 1.214 V
+     - ss_cold, 0.1 mA, 0 nF
+     - extracted
    * - startup_settle_tt_hot (own)
      - at most 20 us
-     - 10.8 us
-     - 10.8 us
+     - 6.77 us
+     - 6.77 us
      - tt devices, 125 C, 1.8 V, 0.1 mA, 1 nF
-     - extracted (68a0786)
+     - extracted
    * - iq
      - at most 100 uA
-     - 80.5 uA
-     - 80.5 uA
+     - 80.4 uA
+     - 80.4 uA
      - tt, 1.8 V
      - extracted
    * - function_tt
@@ -168,8 +168,8 @@ Performance
      - extracted
    * - function
      - at most 60 mV
-     - 9.00 mV
-     - 10.2 mV
+     - 9.38 mV
+     - 10.8 mV
      - ss_hot, nominal domain
      - extracted
    * - bias_startup
@@ -222,16 +222,16 @@ Performance
      - extracted
    * - overload_peak (own)
      - at most 1.32 V
-     - 1.302 V
-     - 1.393 V
+     - 1.292 V
+     - 1.395 V
      - ss_hot
      - extracted, missed
    * - startup_ramp (own)
      - at most 100 mV
-     - 83.6 mV
-     - 83.6 mV
+     - 91.1 mV
+     - 91.1 mV
      - tt, 0.1 mA, 1 nF
-     - extracted (68a0786)
+     - extracted
    * - undershoot_release (own)
      - at most 150 mV
      - 68.9 mV
@@ -294,8 +294,8 @@ Performance
      - extracted
    * - sleep_dip (own)
      - at most 150 mV
-     - 134.3 mV
-     - 134.3 mV
+     - 134.2 mV
+     - 134.2 mV
      - tt, 1.8 V, 1 nF
      - extracted
    * - clamp_margin (own)
@@ -323,13 +323,14 @@ Performance
      - ss_hot
      - extracted
 
-Figures come from the sign-off run of commit 490c307 (`signoff run signoff/icereg.toml`):
+Figures come from the sign-off run of commit 557daa4 (`signoff run signoff/icereg.toml` in CI),
+except dc_error (marked d9b54c7), whose runs there did not all end in time, from the CI run of
+commit d9b54c7 with the same circuit:
 every row at the corners tt (1.65 V, 27 C), ss_hot (1.5 V, 125 C, slow passives), ss_cold
 (1.5 V, -40 C, slow passives) and ff_cold (1.8 V, -40 C, fast passives), at 0 and 1 nF where the
 row names the domain, dc_error over 30 mismatch samples at 1.5 and 1.8 V, and the undershoot
-row also at 1.8 V with ss and tt devices at -40 and 27 C (undershoot_full_supply). The start-up
-rows marked 68a0786 are from `signoff sim signoff/icereg.toml startup --corner
-tt,ss_hot,ss_cold,ff_cold` on that commit, which changed the start-up help. Typical is the worst
+row also at 1.8 V with ss and tt devices at -40 and 27 C (undershoot_full_supply), and the
+start-up row with tt devices at 125 C and 1.8 V (startup_settle_tt_hot). Typical is the worst
 value at tt over the row's loads and domains. "Extracted" means that erramp ran from its extracted layout with wire
 capacitance while the other blocks ran from schematics, which is the case for every bench of the
 whole regulator. "Schematic" means that the row's bench ran on schematic blocks alone. "Model"
@@ -388,7 +389,7 @@ Curves
 ------
 
 All curves are at tt, erramp extracted, other blocks from schematics (`make plots` on commit
-490c307, from the benches' own runs).
+557daa4, from the benches' own runs).
 
 .. image:: loop_gain.png
 
@@ -421,7 +422,7 @@ Known limitations
 These are open, and each stands in signoff/pending or in a note under doc/failures.
 
 - After a 10 ns release of 4.9 mA with 1 nF the output reaches 1.311 to 1.344 V (own row
-  wake_vout_max, at most 1.32 V), and after an overload is released 1.393 V at ss_hot (own row
+  wake_vout_max, at most 1.32 V), and after an overload is released 1.395 V at ss_hot (own row
   overload_peak); the overshoot clamp trips at about 1.27 V but needs 10 to 20 ns to take the
   current (note "Output ceiling after fast releases"). With 1 us edges the ceiling holds.
 - After the load falls back to 0.2 mA with 1 nF the output recovers in a sawtooth of about 80 mV

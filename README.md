@@ -66,9 +66,10 @@ is 25 mV, and a domain team checks its own clock and decoupling against this for
 
 ## Results
 
-Sign-off run of commit 490c307 (`signoff run signoff/icereg.toml`, 41 minutes wall and 198
-CPU-minutes on 8 cores with other simulations running beside it, 27 minutes of it for the rows
-and 14 for the planted faults, both caught): every locked row at the corners tt, ss_hot,
+Sign-off run of commit 557daa4 (`signoff run signoff/icereg.toml` within `.ci/run` on a clean
+clone, times under Tests; the planted faults were caught), except dc_error: in that run four of
+its 240 runs ran out of their time, so its figure is from the CI run of commit d9b54c7, whose
+circuit is the same (only the function benches' solver and the budgets differ). Every locked row at the corners tt, ss_hot,
 ss_cold and ff_cold, at 0 and 1 nF where the lock says so, dc_error over 30 mismatch samples
 at 1.5 and 1.8 V. erramp runs from its extracted layout
 (devices and wire capacitance, no wire resistance); bias, ssref, pass, bleed, ilimit, fbdiv,
@@ -77,22 +78,21 @@ extracted" marks the rows whose figure comes from a bench that simulates the who
 which is every row except bias_startup (the bias block alone), the two gmf ratios (stage1 and
 stage2 from their schematics) and clamp_standing (the clamp with bias, ssref, fbdiv and cout).
 The Target column is the architecture's budget, which is what we aim at; the limit is the
-specification's. The start-up rows marked 68a0786 are from `signoff sim signoff/icereg.toml
-startup --corner tt,ss_hot,ss_cold,ff_cold` on that commit, which changed the start-up help.
+specification's.
 
 | Row | Limit | Target | Worst | At | Netlist | Status |
 |---|---|---|---|---|---|---|
-| dc_error | at most 36 mV | at most 28 mV | 8.71 mV | ss_hot, 1.8 V, sample 10 of 30 | erramp extracted | met |
+| dc_error | at most 36 mV | at most 28 mV | 8.16 mV | ss_hot, 1.8 V, sample 10 of 30 | erramp extracted | met (d9b54c7) |
 | phase_margin | at least 45 deg | at least 55 deg | 49.3 deg | ff_cold, 5 mA, 1 nF | erramp extracted | met (under target) |
 | psrr_10k | at least 40 dB | at least 46 dB | 46.5 dB | ss_hot, 5 mA, 0 nF | erramp extracted | met |
 | dropout | at most 250 mV | at most 200 mV | 96.8 mV | ss_cold, 5 mA | erramp extracted | met |
 | undershoot | at most 150 mV | at most 120 mV | 107.2 mV | ss_hot, 1 nF | erramp extracted | met |
-| startup_settle | at most 20 us | at most 15 us | 16.6 us | ss_cold, 0.1 mA, 0 nF | erramp extracted | met (over target, 68a0786) |
-| startup_peak | at most 1.32 V | at most 1.26 V | 1.245 V | ss_hot, 5 mA, 1 nF | erramp extracted | met (68a0786) |
-| iq | at most 100 uA | at most 90 uA | 80.5 uA | tt, 1.8 V | erramp extracted | met |
+| startup_settle | at most 20 us | at most 15 us | 11.3 us | ss_cold, 0.1 mA, 1 nF | erramp extracted | met |
+| startup_peak | at most 1.32 V | at most 1.26 V | 1.214 V | ss_cold, 0.1 mA, 0 nF | erramp extracted | met |
+| iq | at most 100 uA | at most 90 uA | 80.4 uA | tt, 1.8 V | erramp extracted | met |
 | psrr_100k (stretch) | at least 25 dB | at least 28 dB | 28.4 dB | ss_hot, 5 mA, 1 nF | erramp extracted | met |
 | function_tt | at least 40 dB | | 48.3 dB | tt, nominal domain | erramp extracted | met |
-| function | at most 60 mV | | 10.2 mV | ss_hot, nominal domain | erramp extracted | met |
+| function | at most 60 mV | | 10.8 mV | ss_hot, nominal domain | erramp extracted | met |
 | stability_noload | at least 45 deg | at least 55 deg | 52.4 deg | ff_cold, no load, 1 nF | erramp extracted | met (under target) |
 | bias_startup | at most 5 us | at most 3 us | 0.238 us | ss_cold | schematic | met |
 | model_match | at most 3 dB | | 0.050 dB | ss_hot, 5 mA, 1 nF | model against erramp extracted | met |
@@ -102,9 +102,9 @@ startup --corner tt,ss_hot,ss_cold,ff_cold` on that commit, which changed the st
 | model_gmf2_ratio (own) | 0.9 to 1.1 | | 0.977 | ff_cold | model from erramp extracted | met |
 | replica_loop (own) | at most -6 dB | | -33.9 dB | ff_cold, 1 mA, 1 nF | erramp extracted | met |
 | overload_recovery (own) | at most 20 us | | 18.8 us | ff_cold | erramp extracted | met |
-| overload_peak (own) | at most 1.32 V | | 1.393 V | ss_hot | erramp extracted | missed, pending |
-| startup_ramp (own) | at most 100 mV | at most 100 mV | 83.6 mV | tt, 0.1 mA, 1 nF | erramp extracted | met (68a0786) |
-| startup_settle_tt_hot (own) | at most 20 us | at most 15 us | 10.8 us | tt devices, 125 C, 1.8 V, 0.1 mA, 1 nF | erramp extracted | met (68a0786) |
+| overload_peak (own) | at most 1.32 V | | 1.395 V | ss_hot | erramp extracted | missed, pending |
+| startup_ramp (own) | at most 100 mV | at most 100 mV | 91.1 mV | tt, 0.1 mA, 1 nF | erramp extracted | met |
+| startup_settle_tt_hot (own) | at most 20 us | at most 15 us | 6.77 us | tt devices, 125 C, 1.8 V, 0.1 mA, 1 nF | erramp extracted | met |
 | undershoot_full_supply (own) | at most 150 mV | at most 120 mV | 89.6 mV | ss devices, 27 C, 1.8 V, 1 nF | erramp extracted | met |
 | undershoot_release (own) | at most 150 mV | | 91.1 mV | ss_hot, 1 nF | erramp extracted | met |
 | step_peak (own) | at most 150 mV | at most 120 mV | 67.3 mV | ss_hot, 0 nF | erramp extracted | met |
@@ -116,7 +116,7 @@ startup --corner tt,ss_hot,ss_cold,ff_cold` on that commit, which changed the st
 | ldstep_vout_max (own) | at most 1.32 V | at most 1.30 V | 1.313 V | ss_hot, 0 nF | erramp extracted | met (over target) |
 | wake_vout_max (own) | at most 1.32 V | at most 1.30 V | 1.344 V | ss_hot, 1.5 V, 1 nF, 10 ns | erramp extracted | missed, pending |
 | wake_vout_max_slow (own) | at most 1.32 V | at most 1.30 V | 1.272 V | ss_hot, 1.5 V, 0 nF, 1 us | erramp extracted | met |
-| sleep_dip (own) | at most 150 mV | | 134.3 mV | tt, 1.8 V, 1 nF | erramp extracted | met |
+| sleep_dip (own) | at most 150 mV | | 134.2 mV | tt, 1.8 V, 1 nF | erramp extracted | met |
 | clamp_margin (own) | at least 45 deg | | 59.1 deg | ff_cold, 0.1 mA in the shunt, 1 nF | erramp extracted | met |
 | clamp_standing (own) | at most 5 uA | | 3.07 uA | tt, sample 20 of 30 | schematic | met |
 | ioff_ua (own) | at most 1 uA | at most 1 uA | 0.458 uA | ss_hot | erramp extracted | met |
@@ -163,7 +163,7 @@ psrr_10k_db 48.418 dB before this revision's change to it and about 9.5 minutes 
 after it (`signoff sim signoff/icereg.toml functt --corner tt`, runs of the change, not kept):
 the pulses' shape is worked out from the time, so its 42 000 corners are no longer
 breakpoints, and a few breakpoints at each clock edge replace the charge tolerance of 1e-15
-that held every step in the logic near 5 ps. In the sign-off run of commit 490c307 it gives
+that held every step in the logic near 5 ps. In the sign-off run of commit 557daa4 (KLU solver) it gives
 48.30 dB. The no-ripple run of the same bench (`--at ripple=0`) holds
 0.031 uV in the output's 10 kHz bin, so the window holds no switch-on.
 
@@ -178,7 +178,9 @@ the figures above come from points at 1.2 V.
 
 The function benches need their own simulator tolerances to run through (the note "Function
 benches stopped in the transient" tells why and what was tried), so a change to any block can
-stop them again; at ss_cold with 1 nF func needed steps of at most 2 ns in this revision.
+stop them again; at ss_cold with 1 nF func needed steps of at most 2 ns in this revision, and
+both take ngspice's KLU solver since the start-up help's Mk (func stopped in start-up at tt
+without it).
 
 ## Tests
 
@@ -203,6 +205,21 @@ failed', with icereg's sign-off OPEN on the rows listed in signoff/pending and e
 PASS. functt took 16.3 minutes in it, the longest bench, and the model bench at ff_cold about
 13 minutes, twice. The 30 minutes and 150 CPU-minutes are not met yet; on a 2-core machine the
 whole run would take several times as long.
+
+`time .ci/run` on a clean clone of commit d9b54c7 with an empty HOME, 8 cores of a 2.0 GHz
+Xeon: 43 minutes 40 seconds wall, 287 CPU-minutes of user time and 1.6 of system time; it
+failed, '5 passed, 1 failed': func stopped in start-up at tt with a time step too small, and
+functt, func at the other corners, overload at tt and ff_cold and clamploop at ss_cold ran out
+of their time. Runs on that machine take about three times as long as the budgets assumed, so
+the budgets now follow its run times (the comments beside them in signoff/icereg.toml).
+
+`time .ci/run` on a clean clone of commit 557daa4 with an empty HOME, the same machine: 58
+minutes 15 seconds wall, 332 CPU-minutes of user time and 1.7 of system time; it failed, '5
+passed, 1 failed': every row gave its figure except dc_error, where four ss_cold samples at
+1.5 V ran out of their 2 minutes (runs took up to 2 minutes there); the other failures are the
+rows in signoff/pending. functt took about 36 minutes in it. dcerr's budget is now 5 minutes
+and ldstep's 8; CI has not been run on that change. The 30 minutes and 150 CPU-minutes are
+far from met on this machine.
 
 ## The model
 
