@@ -441,7 +441,7 @@ These are open, and each stands in signoff/pending or in a note under doc/failur
   38 us at tt and 90 us at ss_cold: until then the clamp does not act and the regulator draws
   up to 1 mA more. The output stays within 1% of its final value through the help's end, but
   may still move by a few millivolts while it ends (at most 9.6 mV from 20 us after EN in
-  scratch runs over the supply, temperature and process ranges, note "Start-up help's share
+  scratch runs of commit d9b54c7, erramp extracted, over the supply, temperature and process ranges, note "Start-up help's share
   of stage 2's sink held the output low as it ended").
 - The loop's margin is 49.3 to 53.0 degrees at 5 mA at tt, ss_hot and ff_cold, and 51.7 at
   1 mA and 52.4 with no load at ff_cold, below the architecture's 55 degrees (the

@@ -45,12 +45,13 @@ at 1 Gohm, and the dropout deck at ff_cold from 108 s to 14 s (54.68 mV) at 100 
 Fix
 ---
 Mh2 is 2 um, half the help's share of the sink, and Mk (1/16 um from VBP, about 60 nA at tt)
-holds hd at VIN once the help has ended; bleed takes VBP as a new port. On the schematic with
-Mk (erramp extracted), `signoff sim signoff/icereg.toml startup` gives settling at most
+holds hd at VIN once the help has ended; bleed takes VBP as a new port. On the schematic of
+commit d9b54c7 (erramp extracted), `signoff sim signoff/icereg.toml startup` gives settling at most
 11.27 us, a peak of at most 1.214 V, startup_ramp at most 91.1 mV and startup_settle_tt_hot
 6.77 us; clamploop at ss_cold runs all four cases (clamp_margin 67.8 deg), dropout runs at the
 four corners (96.8 mV worst, ss_cold) and dcerr at ff_cold runs all 60 samples (7.37 mV worst).
 Over the 72 cases (`signoff sim signoff/icereg.toml startup --corner C --at vdd=1.5,1.8 --at
-temp=-40,27,125` for C in tt, ss_cold and ff_cold, scratch output) the output settles within
+temp=-40,27,125` for C in tt, ss_cold and ff_cold on commit d9b54c7, schematic with erramp
+extracted, scratch output) the output settles within
 11.27 us and from 20 us stays within 9.6 mV of its value at 40 us (tt, 125 C, 1.8 V, 0.1 mA,
 1 nF); startup_ramp is at most 91.1 mV except with ff devices at 1.5 V and 27 C (104.1 mV).

@@ -69,7 +69,8 @@ is 25 mV, and a domain team checks its own clock and decoupling against this for
 Sign-off run of commit 557daa4 (`signoff run signoff/icereg.toml` within `.ci/run` on a clean
 clone, times under Tests; the planted faults were caught), except dc_error: in that run four of
 its 240 runs ran out of their time, so its figure is from the CI run of commit d9b54c7, whose
-circuit is the same (only the function benches' solver and the budgets differ). Every locked row at the corners tt, ss_hot,
+circuit is the same (only the function benches' solver and the budgets differ). Every locked
+row at the corners tt, ss_hot,
 ss_cold and ff_cold, at 0 and 1 nF where the lock says so, dc_error over 30 mismatch samples
 at 1.5 and 1.8 V. erramp runs from its extracted layout
 (devices and wire capacitance, no wire resistance); bias, ssref, pass, bleed, ilimit, fbdiv,
@@ -163,8 +164,8 @@ psrr_10k_db 48.418 dB before this revision's change to it and about 9.5 minutes 
 after it (`signoff sim signoff/icereg.toml functt --corner tt`, runs of the change, not kept):
 the pulses' shape is worked out from the time, so its 42 000 corners are no longer
 breakpoints, and a few breakpoints at each clock edge replace the charge tolerance of 1e-15
-that held every step in the logic near 5 ps. In the sign-off run of commit 557daa4 (KLU solver) it gives
-48.30 dB. The no-ripple run of the same bench (`--at ripple=0`) holds
+that held every step in the logic near 5 ps. In the sign-off run of commit 557daa4 (KLU
+solver) it gives 48.30 dB. The no-ripple run of the same bench (`--at ripple=0`) holds
 0.031 uV in the output's 10 kHz bin, so the window holds no switch-on.
 
 The crossings (slow and cold, fast and hot at low supply, and each device corner against the
